@@ -1,0 +1,61 @@
+"""CPU time of a 2 us whole-chain transient at typical, reltol 1e-4, with the idle stream."""
+
+import os
+import resource
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+CELLS = ["sendal_taps_ff", "sendal_taps_shift", "sendal_taps_array", "sendal_taps_ota",
+         "sendal_taps_feedback", "sendal_taps_bias", "sendal_taps"]
+
+
+def deck():
+    includes = "\n".join(f".include {ROOT / 'circuits' / cell}.spice" for cell in CELLS)
+    return f"""whole chain, 2 us at tt
+.lib {KIT} tt
+.option reltol=1e-4 klu
+.param vdd=1.8 vref=1.2 ibias=10u range_b=0 period={{1/24.576e6}}
+{includes}
+.include {ROOT / 'tests' / 'cases' / 'idle.spice'}
+vdd vdd 0 {{vdd}}
+vref vref_src 0 {{vref}}
+rvref vref_src vref 1
+ibias vdd ibias {{ibias}}
+rbias vdd ibias 10meg
+ven en 0 {{vdd}}
+vrange range 0 0
+vclk clk_src 0 pulse(0 {{vdd}} {{period-100p}} 200p 200p {{period/2-200p}} {{period}})
+rclk clk_src clk 50
+xstream din_src 0 stream_idle
+rdin din_src din 50
+xdut vdd 0 vref ibias din clk en range outp outn sendal_taps
+rloadp outp 0 10k
+cloadp outp 0 20p
+rloadn outn 0 10k
+cloadn outn 0 20p
+.control
+save v(outp) v(outn)
+tran 1n 2u
+.endc
+.end
+"""
+
+
+def main():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "chain.sp"
+        path.write_text(deck())
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        if done.returncode != 0 or "Error" in done.stdout:
+            sys.exit(f"ngspice failed:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()
