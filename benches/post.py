@@ -25,9 +25,9 @@ def range_b():
 
 
 def log_values(name):
-    """Every 'name = number' line of the run's log, in order."""
+    """Every 'name = number' line of the run's log, in order, with or without the plot's prefix."""
     text = (folder() / "run.log").read_text()
-    found = [float(match) for match in re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)]
+    found = [float(match) for match in re.findall(rf"(?m)^(?:\w+\.)?{name}\s*=\s*(\S+)\s*$", text)]
     if not found:
         raise ValueError(f"run.log holds no value of {name}")
     return np.array(found)
@@ -94,7 +94,8 @@ def loop():
 
 def power():
     time, supply, _, shift, _, reference = spicedata.read_table(folder() / "power_wave.txt", 6)
-    start, stop = 0.3e-6, 0.3e-6 + 48 * PERIOD
+    # The register powers up with Q and QB both high, so skip the first 34 clocks.
+    start, stop = 34 * PERIOD, 58 * PERIOD
     total = measure.window_mean(time, supply, start, stop) + measure.window_mean(time, reference, start, stop)
     shift_share = measure.window_mean(time, shift, start, stop)
     say("power_mw", (total + shift_share) * 1e3)
