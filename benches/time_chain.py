@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from transfer import chain
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 CELLS = ["sendal_taps_ff", "sendal_taps_shift", "sendal_taps_array", "sendal_taps_ota",
@@ -21,22 +23,7 @@ def deck():
 .param vdd=1.8 vref=1.2 ibias=10u range_b=0 period={{1/24.576e6}}
 {includes}
 .include {ROOT / 'tests' / 'cases' / 'idle.spice'}
-vdd vdd 0 {{vdd}}
-vref vref_src 0 {{vref}}
-rvref vref_src vref 1
-ibias vdd ibias {{ibias}}
-rbias vdd ibias 10meg
-ven en 0 {{vdd}}
-vrange range 0 0
-vclk clk_src 0 pulse(0 {{vdd}} {{period-100p}} 200p 200p {{period/2-200p}} {{period}})
-rclk clk_src clk 50
-xstream din_src 0 stream_idle
-rdin din_src din 50
-xdut vdd 0 vref ibias din clk en range outp outn sendal_taps
-rloadp outp 0 10k
-cloadp outp 0 20p
-rloadn outn 0 10k
-cloadn outn 0 20p
+{chain('idle')}
 .control
 save v(outp) v(outn)
 tran 1n 2u

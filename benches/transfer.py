@@ -34,15 +34,9 @@ def preset(history):
     return "\n".join(lines)
 
 
-def deck(name, history, range_b):
-    return f"""transfer {name}
-{decks.header()}.include {CIRCUITS / 'sendal_taps_shift.spice'}
-.include {CIRCUITS / 'sendal_taps.spice'}
-.include {CASES / f'chain_{name}.spice'}
-.option klu
-.param range_b={range_b} period={{1/24.576e6}}
-
-* SUPPLIES AND PINS
+def chain(stream):
+    """Supplies, clock, stream and the top level with its rated load, for the stream named."""
+    return f"""* SUPPLIES AND PINS
 vdd vdd 0 {{vdd}}
 vref vref_src 0 {{vref}}
 rvref vref_src vref 1
@@ -55,7 +49,7 @@ vrange range 0 {{vdd*range_b}}
 * CLK rises at (n+1)T, DIN moves on the falling edge between
 vclk clk_src 0 pulse(0 {{vdd}} {{period-100p}} 200p 200p {{period/2-200p}} {{period}})
 rclk clk_src clk 50
-xstream din_src 0 stream_{name}
+xstream din_src 0 stream_{stream}
 rdin din_src din 50
 
 * DEVICE UNDER TEST AND LOAD
@@ -64,7 +58,18 @@ rloadp outp 0 10k
 cloadp outp 0 20p
 rloadn outn 0 10k
 cloadn outn 0 20p
+"""
 
+
+def deck(name, history, range_b):
+    return f"""transfer {name}
+{decks.header()}.include {CIRCUITS / 'sendal_taps_shift.spice'}
+.include {CIRCUITS / 'sendal_taps.spice'}
+.include {CASES / f'chain_{name}.spice'}
+.option klu
+.param range_b={range_b} period={{1/24.576e6}}
+
+{chain(name)}
 {preset(history)}
 
 .control

@@ -49,17 +49,93 @@ Noise of the first cut
    NMOS sinks. Sinks of L = 20 um and an input pair of W*L = 800 um2 per device brought
    the OTA alone to about 5.1 uVrms.
 
+Flop, shift register and array
+------------------------------
+
+Driver PMOS too weak
+   At the planned 3 to 5 um the driver PMOS had 1.9 to 2.5 kOhm at ss_cold, because its
+   gate drive is only VREF (1.2 V). It is now 12 um, which gives 819 Ohm at ss_cold
+   against the 1 kOhm limit. The extra gate charge is part of the shift register's power
+   below.
+
+Shift register power above its budget
+   With the larger driver gates the register draws 82.3 uA from VDD at tt with a 1010
+   stream, against the 55 uA of the plan; 63.9 uA of it remains with no array attached.
+   This is a budget miss, not a row miss: the power bench reads 0.092 mW for the register
+   and 0.72 to 0.73 mW in all at tt with the idle stream.
+
+False edge skew at reltol 1e-3
+   Edge times came out wrong by up to 130 ps at reltol 1e-3, which read as a skew of
+   11 ps at ss_cold. There were too few time points across the driver edges. Every skew
+   and delay figure is taken at reltol 1e-4, and reltol 1e-3 runs serve only to count bit
+   errors.
+
+Register state at power-up
+   The operating point leaves Q and QB high in every stage, so both drivers of each tap
+   are low until 33 clocks have passed. The power bench averages from clock 34 on, and
+   the transfer bench presets the register with initial conditions on both halves of
+   every flop.
+
 Testbenches
 -----------
+
+Whole-chain transients far slower than planned
+   The plan put the whole chain at about 20 us of transient per corner. A 2 us whole-chain
+   run at reltol 1e-4 takes 395 to 460 s of CPU at tt, so 20 us would take over an hour per
+   corner, and a first 26.8 us stream had not finished after 47 minutes. The elements of
+   60 units add about 40 % over plain resistors, and the 1190 transistors of the shift
+   register take most of the rest. A time step capped at 0.2 ns cost another factor of
+   1.7. The transfer bench now runs five whole-chain transients of 48 clocks in parallel,
+   each starting with the register preset to the 32 bits before it, so that it begins
+   settled: three modulator streams at DC (-0.5, 0 and +0.5 of full scale) for the gain
+   against the ideal FIR and pole, and the 1010 and 1100 patterns. The five-level DC
+   sweep of the plan is left to the real-number model. In the CI run each of these
+   transients took 22 to 25 minutes of CPU, and the steps testbench 5 to 8 minutes of CPU
+   for each mismatch sample, so the two dominate the CI time.
 
 Vectors lost across plots
    ngspice starts a new plot for every analysis, so a vector made after one ``op`` is gone
    after the next ``reset``. The levels testbench printed ``vzero`` only at the end and
    failed. Each value is now printed right after its own analysis, and the loop testbench
-   writes the raw probe data of each run to a file and combines them in Python.
+   writes the raw probe data of each run to a file and combines them in Python. A print
+   in a loop names the plot too (``op3.level``), which the steps testbench first failed
+   to read.
 
 Pattern windows too short for the pole
    With 64 clocks of 1010 and of 1100, the ideal output alone differed by -105 uV between
    the two windows in range A, because the 330 kHz pole still held the change of register
    contents. That is more than the 39 uV that the difference is meant to show at the edge
    budget. The patterns now run 128 clocks each, which leaves -0.4 uV in the ideal output.
+
+Runs outside CI
+---------------
+
+These scratch runs on the schematic were made once and are not repeated in CI.
+
+DIN timing margin
+   A 200-bit random stream (seed 1) through the shift register and array, with the DIN
+   edge moved by +0.5 ns and by -0.5 ns, gave zero bit errors at stage 32 at ss_cold and
+   at ff_hot (reltol 1e-3, which serves for bit counts). Without the shift, at reltol
+   1e-4, it gave zero bit errors at tt, ss_cold and ff_hot.
+
+Data-direction skew at the driver outputs
+   Measured from the 50 % crossing of CLK to the 0.6 V crossing of each driver output,
+   with the summing nodes held at 0.6 V, reltol 1e-4. The mean skew over a 1010 stream
+   was +0.21, -0.02 and -0.02 ps at taps 1, 16 and 32 at tt, +1.54, -1.19 and -1.19 ps at
+   ss_cold, and -1.27, +1.37 and +1.37 ps at ff_hot, against the 10 ps budget. Single
+   events vary by 2 to 4 ps, which looks numerical, since late events of a 1010 stream
+   repeat to 0.01 ps. No mismatch was simulated.
+
+Output devices at all-ones
+   Read from the loop testbench's operating point at all-ones at ff_hot: range A, 173.6 uA
+   and 36.3 uA in the PMOS and NMOS of the high output and 59.2 uA and 76.6 uA in those of
+   the low output; range B, 149.7, 37.4, 68.5 and 60.9 uA. Every device keeps more than the
+   30 uA of the plan. The loop testbench prints these currents at every corner.
+
+OTA crossings
+   With the OTA's own scratch loads at fast-hot with 1.62 V, slow-cold with 1.98 V, the
+   resistors against the transistors, and the fs and sf models, the loop gain stayed at
+   80.6 dB or more, the differential phase margin at 72.1 degrees or more, the
+   common-mode phase margin at 60.7 degrees or more, and every output device at 33.2 uA
+   or more. These are scratch decks on the OTA and bias with a plain 15 kOhm source for
+   the array.

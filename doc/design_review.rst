@@ -73,6 +73,9 @@ Review of the plan
      - inl and offset on the analog core, one shared transfer bench, short fault benches,
        one timed 2 us whole-chain run.
      - The README records the CPU time of the 2 us whole-chain run and the CI wall time.
+       The run took about 460 s of CPU, far above the estimate, so the transfer bench runs
+       five preset whole-chain transients of 48 clocks instead of 20 us per corner (design
+       notes).
    * - R8
      - medium
      - Q and QB each drive a driver gate and its route, so the shift register takes about
