@@ -61,8 +61,8 @@ Driver PMOS too weak
 Shift register power above its budget
    With the larger driver gates the register draws 82.3 uA from VDD at tt with a 1010
    stream, against the 55 uA of the plan; 63.9 uA of it remains with no array attached.
-   This is a budget miss, not a row miss: the power bench reads 0.092 mW for the register
-   and 0.72 to 0.73 mW in all at tt with the idle stream.
+   This is a budget miss, not a row miss: the power bench reads 0.107 mW for the register
+   and 0.73 mW in all at tt with the idle stream, in both ranges (CI run).
 
 False edge skew at reltol 1e-3
    Edge times came out wrong by up to 130 ps at reltol 1e-3, which read as a skew of
