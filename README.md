@@ -31,7 +31,7 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 
 At tt the transfer bench also printed 0 bit errors at stage 32 and a 1010 against 1100 difference of 0.02 uV (both unjudged). At ff_hot the loop bench gave a phase margin of 74.0 deg (range B) and a common-mode phase margin of 62.6 deg (range A), the lowest of the two ranges there, and a low-frequency loop gain of 82.3 dB at all-zeros and all-ones in range A.
 
-In the CI run the transfer bench gave a gain error of 0.122 % at tt, 0.140 % at ss_cold and 0.126 % at ff_hot, with 0 bit errors and a 1010 against 1100 difference of 0.02, 0.04 and 0.01 uV. CI_MORE
+In the CI run the transfer bench gave a gain error of 0.122 % at tt, 0.140 % at ss_cold and 0.126 % at ff_hot, with 0 bit errors and a 1010 against 1100 difference of 0.02, 0.04 and 0.01 uV.
 
 The rows sndr, model_track, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`, with the model, sendal_taps_ctrl, the drawn array and three planted faults. The steps and offset rows are judged here on the schematic array, while the specification asks for the extracted array, which comes with the layout.
 
@@ -79,7 +79,7 @@ Both commands set up the Python environment in `build/venv` on a fresh machine.
 
 One 2 us whole-chain transient at tt, reltol 1e-4, idle stream, with KLU and a 1 ns step limit (`make time-chain`, schematic) took 459 s of CPU. Other simulations were running on the machine at the time. A Sparse-solver run of the same length with a 1010 stream took 395 s. At that rate the 20 us of whole-chain transient per corner that the plan allowed for would take over an hour, so the transfer bench runs five whole-chain transients of 48 clocks in parallel, each with the shift register preset to the 32 bits before it (doc/design_notes.rst).
 
-One whole CI run on 8 cores (`.ci/run` in a fresh clone) took CI_TIME. The five whole-chain transients of the transfer bench took 22 to 25 minutes of CPU each, and each mismatch sample of the steps bench 5 to 8 minutes.
+One whole CI run on 8 cores (`.ci/run` in a fresh clone) took more than 65 minutes; the run recorded here was still going at that point, in the steps bench at ss_cold. The five whole-chain transients of the transfer bench took 22 to 25 minutes of CPU each, and each mismatch sample of the steps bench 5 to 8 minutes.
 
 ## Documents
 
