@@ -14,24 +14,22 @@ sendal-taps is a semi-digital FIR reconstruction DAC for the audio output of a h
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the project's testbenches run at tt on the circuits as committed, by `signoff sim signoff/sendal_taps.toml BENCH --corner tt` or, where marked, in the CI run. The inl figures are from an earlier state of the OTA (its first cut before the final sizing) and are given for orientation only. The full CI run judges every row at tt, ss_cold and ff_hot.
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the CI run of `signoff run signoff/sendal_taps.toml` in a fresh clone. Each cell is the worst value at that corner, over both ranges, the three loop levels or the mismatch samples where the row has them.
 
-| Row | Bench | Limit | tt, range A | tt, range B |
-|---|---|---|---|---|
-| function_typ | transfer | at most 3 % | 0.122 % | |
-| power | power | at most 1.0 mW | 0.729 mW, shift register 0.107 mW (CI run) | 0.731 mW, shift register 0.107 mW (CI run) |
-| offset | offset | at most 10 mV | 2.24 mV, worst of 10 mismatch samples | |
-| steps | steps | at most 1 % | 0.48 %, worst of 10 mismatch samples | |
-| gain | levels | at most 3 % | 0.122 % | 0.252 % |
-| inl | inl | at most 0.02 % | 0.00017 % (earlier OTA) | 0.00022 % (earlier OTA) |
-| pm | loop | at least 60 deg | 81.3 deg | 79.2 deg |
-| pm_cm | loop | at least 60 deg | 66.3 deg | 66.3 deg |
-| startup | startup | at most 50 us | 5.2 us | |
-| noise | noise | at most 10 uV | 5.98 uV at 85 C | |
+| Row | Bench | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function_typ / function | transfer | at most 3 % | 0.122 % | 0.140 % | 0.126 % |
+| power (tt only) | power | at most 1.0 mW | 0.731 mW |  |  |
+| offset, 10 samples | offset | at most 10 mV | 2.24 mV | 2.27 mV | 2.21 mV |
+| steps, 10 samples | steps | at most 1 % | 0.48 % | 0.48 % | 0.48 % |
+| gain, both ranges | levels | at most 3 % | 0.252 % | 0.620 % | 0.200 % |
+| inl, both ranges | inl | at most 0.02 % | 0.00021 % | 0.00027 % | 0.00005 % |
+| pm, three levels, both ranges | loop | at least 60 deg | 79.2 deg | 83.8 deg | 74.0 deg |
+| pm_cm, three levels, both ranges | loop | at least 60 deg | 66.3 deg | 70.2 deg | 62.6 deg |
+| startup | startup | at most 50 us | 5.2 us | 6.2 us | 4.0 us |
+| noise, 85 C | noise | at most 10 uV | 5.98 uV | 6.04 uV | 5.91 uV |
 
-At tt the transfer bench also printed 0 bit errors at stage 32 and a 1010 against 1100 difference of 0.02 uV (both unjudged). At ff_hot the loop bench gave a phase margin of 74.0 deg (range B) and a common-mode phase margin of 62.6 deg (range A), the lowest of the two ranges there, and a low-frequency loop gain of 82.3 dB at all-zeros and all-ones in range A.
-
-In the CI run the transfer bench gave a gain error of 0.122 % at tt, 0.140 % at ss_cold and 0.126 % at ff_hot, with 0 bit errors and a 1010 against 1100 difference of 0.02, 0.04 and 0.01 uV.
+The transfer bench also printed 0 bit errors at stage 32 at every corner, and a 1010 against 1100 difference of 0.02 uV at tt, 0.04 uV at ss_cold and 0.01 uV at ff_hot (both unjudged). With the idle stream at tt the shift register takes 0.107 mW of the 0.729 mW (range A) and 0.731 mW (range B). At ff_hot in range A the low-frequency loop gain is 82.3 dB at all-zeros and all-ones, and the high output's NMOS keeps 36.3 uA at all-ones.
 
 The rows sndr, model_track, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`, with the model, sendal_taps_ctrl, the drawn array and three planted faults. The steps and offset rows are judged here on the schematic array, while the specification asks for the extracted array, which comes with the layout.
 
@@ -79,7 +77,7 @@ Both commands set up the Python environment in `build/venv` on a fresh machine.
 
 One 2 us whole-chain transient at tt, reltol 1e-4, idle stream, with KLU and a 1 ns step limit (`make time-chain`, schematic) took 459 s of CPU. Other simulations were running on the machine at the time. A Sparse-solver run of the same length with a 1010 stream took 395 s. At that rate the 20 us of whole-chain transient per corner that the plan allowed for would take over an hour, so the transfer bench runs five whole-chain transients of 48 clocks in parallel, each with the shift register preset to the 32 bits before it (doc/design_notes.rst).
 
-One whole CI run on 8 cores (`.ci/run` in a fresh clone) took more than 65 minutes; the run recorded here was still going at that point, in the steps bench at ss_cold. The five whole-chain transients of the transfer bench took 22 to 25 minutes of CPU each, and each mismatch sample of the steps bench 5 to 8 minutes.
+One whole CI run on 8 cores (`.ci/run` in a fresh clone, ending in SIGNOFF OPEN with every failed row on the pending list) took 5418 s, about 90 minutes, against the 30 minutes that the plan aimed at. The five whole-chain transients of the transfer bench took 22 to 25 minutes of CPU each, and each mismatch sample of the steps bench 5 to 8 minutes.
 
 ## Documents
 
