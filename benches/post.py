@@ -96,11 +96,10 @@ def power():
     time, supply, _, shift, _, reference = spicedata.read_table(folder() / "power_wave.txt", 6)
     # The register powers up with Q and QB both high, so skip the first 34 clocks.
     start, stop = 34 * PERIOD, 58 * PERIOD
-    total = measure.window_mean(time, supply, start, stop) + measure.window_mean(time, reference, start, stop)
-    shift_share = measure.window_mean(time, shift, start, stop)
-    say("power_mw", (total + shift_share) * 1e3)
+    core, shift_share, vref_share = (measure.window_mean(time, power, start, stop) for power in (supply, shift, reference))
+    say("power_mw", (core + shift_share + vref_share) * 1e3)
     say("shift_mw", shift_share * 1e3)
-    say("vref_mw", measure.window_mean(time, reference, start, stop) * 1e3)
+    say("vref_mw", vref_share * 1e3)
 
 
 def main():
