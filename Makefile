@@ -3,13 +3,13 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup cases run test pytest signoff time-chain clean
+.PHONY: setup cases layout run test pytest signoff crossings time-chain clean
 
 # SET-UP
 $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib klayout
 	touch $@
 
 setup: $(VENV)/done
@@ -21,6 +21,11 @@ cases: setup
 	$(PYTHON) circuits/make_array.py
 	$(PYTHON) circuits/make_feedback.py
 
+# LAYOUT
+# The element array's GDS under build/layout and its picture in doc/
+layout: setup
+	$(PYTHON) layout/sendal_taps_array.py
+
 # MAIN JOB
 # The whole chain at typical, range A: gain error, bit errors and the 1010 against 1100 difference
 run: setup
@@ -30,12 +35,23 @@ run: setup
 time-chain: setup
 	$(PYTHON) benches/time_chain.py
 
+# Crossings of process, supply, temperature and passives, once outside sign-off
+CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ff_passive_high,ss_passive_low
+
+crossings: setup layout
+	signoff sim benches/crossings.toml loop levels startup noise edge --corner $(CROSSINGS)
+
 # TESTS
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup
-	signoff run signoff/sendal_taps.toml
+# Every configuration in signoff/, whole, after the layout is drawn
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: setup layout
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: pytest signoff
 

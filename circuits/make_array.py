@@ -3,6 +3,7 @@ from pathlib import Path
 
 TAPS = 32
 UNITS = 60
+ROWS = 32               # units in a column, dummy caps included
 UNIT = "sky130_fd_pr__res_high_po w=0.35 l=7.07"
 
 
@@ -27,7 +28,6 @@ def driver(side, tap):
             "Ron under 1 kOhm at ss_cold with 1.2 V of drive"),
         fet(f"drive_{side}{tap}_n", "nfet", out, gate, "VSS", "VSS", 1.5,
             "Ron near 0.6 kOhm at ss_cold"),
-        f"cwire_drive_{side}{tap} {out} VSS 5f $ wire estimate, equal for the pair",
     ]
 
 
@@ -40,8 +40,14 @@ def element(side, tap):
             for k in range(UNITS)]
 
 
-def dummies(end):
-    return [f"xdummy_{end}{k} VSS VSS VSS {UNIT}" for k in (1, 2)]
+def caps(side, tap):
+    return [f"xdummy_{side}{tap}_{half}_{end} VSS VSS VSS {UNIT}"
+            for half in ("left", "right") for end in ("bottom", "top")]
+
+
+def dummy_columns(end):
+    return [f"xdummy_{end}{column}_{row} VSS VSS VSS {UNIT}"
+            for column in (1, 2) for row in range(1, ROWS + 1)]
 
 
 def netlist():
@@ -55,19 +61,15 @@ def netlist():
         "xdecouple3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         "xdecouple4 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50",
         "",
-        "* SUMMING LINES",
-        "cwire_sump SUMP VSS 200f $ wire estimate, full length of the array",
-        "cwire_sumn SUMN VSS 200f $ wire estimate, full length of the array",
+        "* ELEMENTS",
+        "* Every element is 60 units in series, the same unit as Rf, drawn as two columns of 30",
+        "* placed mirror-symmetric about the centre line and joined at the top, node _30. Going",
+        "* outward, each pair of taps places its columns n p p n. Odd taps enter on the left",
+        "* half and even taps on the right. A dummy unit caps every column at both ends.",
         "",
-        "* ELEMENT ROW",
-        "* The order below is the intended row placement. A tap's two drivers sit side by",
-        "* side with equal routes, and each pair of taps places its elements as n p p n, so",
-        "* the two sides are interleaved and share one centroid. Every element is 60 units",
-        "* in series, the same unit as Rf.",
-        "",
-        "* left dummies",
+        "* outer dummy columns, left",
     ]
-    lines += dummies("left")
+    lines += dummy_columns("left")
     for tap in range(1, TAPS + 1):
         sides = ("n", "p") if tap % 2 else ("p", "n")
         lines += ["", f"* TAP {tap}"]
@@ -77,8 +79,9 @@ def netlist():
             sum_node = "SUMN" if side == "n" else "SUMP"
             lines += [f"* element {side}{tap} to {sum_node}"]
             lines += element(side, tap)
-    lines += ["", "* right dummies"]
-    lines += dummies("right")
+            lines += caps(side, tap)
+    lines += ["", "* outer dummy columns, right"]
+    lines += dummy_columns("right")
     lines += ["", ".ends sendal_taps_array"]
     return "\n".join(lines) + "\n"
 
