@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup cases layout run test pytest signoff crossings time-chain clean
+.PHONY: setup cases layout extract run test pytest signoff crossings time-chain clean
 
 # SET-UP
 $(VENV)/done: pyproject.toml
@@ -26,6 +26,11 @@ cases: setup
 layout: setup
 	$(PYTHON) layout/sendal_taps_array.py
 
+# The array's extraction for the core and whole-chain benches, coupling split to ground
+extract: layout
+	signoff extract signoff/sendal_taps_array.toml
+	$(PYTHON) layout/ground_coupling.py
+
 # MAIN JOB
 # The whole chain at typical, range A: gain error, bit errors and the 1010 against 1100 difference
 run: setup
@@ -38,7 +43,7 @@ time-chain: setup
 # Crossings of process, supply, temperature and passives, once outside sign-off
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ff_passive_high,ss_passive_low
 
-crossings: setup layout
+crossings: setup extract
 	signoff sim benches/crossings.toml loop levels startup noise edge --corner $(CROSSINGS)
 
 # TESTS
@@ -48,7 +53,7 @@ pytest: setup
 # Every configuration in signoff/, whole, after the layout is drawn
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: setup layout
+signoff: setup extract
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
