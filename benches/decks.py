@@ -1,4 +1,4 @@
-"""Runs the decks that a command testbench writes, each as its own ngspice process."""
+"""Runs the decks that a command testbench writes, one ngspice process after another."""
 
 import os
 import subprocess
@@ -14,21 +14,20 @@ def header():
 
 
 def run(folder, decks):
-    """Runs every deck of {name: text} at once in folder and waits for all of them."""
+    """Runs every deck of {name: text} in folder, one at a time, and stops at the first failure.
+
+    Each deck's CPU time and peak resident memory go to usage.txt in the same folder.
+    """
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    jobs = {}
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(text)
-        log = open(folder / f"{name}.log", "w")
-        jobs[name] = (subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT), log)
-    failed = []
-    for name, (job, log) in jobs.items():
-        job.wait()
-        log.close()
+        with open(folder / f"{name}.log", "w") as log:
+            job = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(job.pid, 0)
+            job.returncode = os.waitstatus_to_exitcode(status)
+        with open(folder / "usage.txt", "a") as record:
+            record.write(f"{name} cpu_s={usage.ru_utime + usage.ru_stime:.1f} peak_mb={usage.ru_maxrss / 1024:.0f}\n")
         text = (folder / f"{name}.log").read_text(errors="replace")
         if job.returncode != 0 or "Error" in text or "error:" in text:
-            failed.append(name)
-    if failed:
-        raise RuntimeError(f"ngspice failed on {', '.join(failed)}; see the logs in {folder}")
+            raise RuntimeError(f"ngspice failed on {name}; see {folder / name}.log")

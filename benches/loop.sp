@@ -1,5 +1,5 @@
 loop: analog core, differential and common-mode loops broken at the OTA outputs by Tian's method
-.param range_b=0 ones=16
+.param range_b=0 ones=0
 
 * SUPPLIES AND PINS
 vdd vdd 0 {vdd}
@@ -13,10 +13,18 @@ vrange range 0 {vdd*range_b}
 .control
 * Tian's method, one voltage and one current injection per loop: differential
 * (common = 0, the n side in antiphase) and common mode (common = 1). The figures
-* are computed from the probe data that each run writes.
+* are computed from the probe data that each run writes. Only the probe vectors are
+* kept, and every plot is dropped once written, to hold the memory down.
+save v(outp) v(outn) i(vprbp) i(vprbn)
 foreach ones 0 8 16 24 32
-  alterparam ones = $ones
-  reset
+  foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+    if $tap le $ones
+      alter rh$tap = 1k
+      alter rl$tap = 1e12
+      alter rhb$tap = 1e12
+      alter rlb$tap = 1k
+    end
+  end
   foreach common 0 1
     if $common eq 0
       alter @vprbn[acphase] = 180
@@ -37,6 +45,7 @@ foreach ones 0 8 16 24 32
     alter @iinjn[acmag] = 1
     ac dec 20 10 1g
     wrdata loop_i_{$common}_{$ones}.txt v(outp) v(outn) i(vprbp) i(vprbn)
+    destroy all
   end
 end
 

@@ -13,7 +13,7 @@ vrange range 0 {vdd*range_b}
 
 .control
 save v(outp) v(outn)
-tran 0.5n 1.2u
+tran 0.5n 652n
 let vdiff = v(outp) - v(outn)
 wrdata offset_wave.txt vdiff
 .endc

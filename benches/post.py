@@ -53,8 +53,11 @@ def steps():
 
 
 def offset():
+    # The operating point starts at the idle level. Mismatch offset is static, and the edge
+    # terms that settle afterwards with the 330 kHz pole move it by about 10 uV against the
+    # row's 10 mV, so the mean of clocks 4 to 16 is enough.
     time, vdiff = spicedata.read_table(folder() / "offset_wave.txt", 2)
-    say("offset_mv", measure.offset_mv(time, vdiff, 0.8e-6, time[-1]))
+    say("offset_mv", measure.offset_mv(time, vdiff, 4 * PERIOD, 16 * PERIOD))
 
 
 def noise():
@@ -94,8 +97,8 @@ def loop():
 
 def power():
     time, supply, _, shift, _, reference = spicedata.read_table(folder() / "power_wave.txt", 6)
-    # The register powers up with Q and QB both high, so skip the first 34 clocks.
-    start, stop = 34 * PERIOD, 58 * PERIOD
+    # The register starts from its preset, so two clocks are enough to settle.
+    start, stop = 2 * PERIOD, 18 * PERIOD
     core, shift_share, vref_share = (measure.window_mean(time, power, start, stop) for power in (supply, shift, reference))
     say("power_mw", (core + shift_share + vref_share) * 1e3)
     say("shift_mw", shift_share * 1e3)

@@ -1,4 +1,4 @@
-power: whole chain with the idle stream, the shift register on a supply source of its own
+power: whole chain with the idle stream from a preset register, the shift register on a supply source of its own
 .param range_b=0 period={1/24.576e6}
 
 * SUPPLIES AND PINS
@@ -24,11 +24,12 @@ xshift din clk
 .include core.inc
 .include circuits/sendal_taps_shift.spice
 .include tests/cases/idle.spice
+.include tests/cases/idle_preset.inc
 .option klu
 
 .control
 save i(vdd) i(vddshift) i(vref) v(vdd) v(vdd_shift) v(vref_src)
-tran 1n 2.4u
+tran 1n 740n
 let pvdd = -i(vdd) * v(vdd)
 let pshift = -i(vddshift) * v(vdd_shift)
 let pref = -i(vref) * v(vref_src)

@@ -12,14 +12,19 @@ vrange range 0 {vdd*range_b}
 .include tests/cases/taps_static.inc
 
 .control
-let k = 0
-while k <= 32
-  alterparam ones = $&k
-  reset
+* Taps turn high one at a time by altering their drive resistors, so the core is
+* parsed once for all 33 operating points.
+op
+let level = v(outp) - v(outn)
+print level
+foreach tap 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  alter rh$tap = 1k
+  alter rl$tap = 1e12
+  alter rhb$tap = 1e12
+  alter rlb$tap = 1k
   op
   let level = v(outp) - v(outn)
-  print k level
-  let k = k + 1
+  print level
 end
 .endc
 .end

@@ -1,6 +1,9 @@
-"""Whole chain at one corner: five short runs, each starting with the shift register preset
-to the 32 bits before it, so that it begins settled. Three modulator streams at DC give the
-gain against the ideal FIR and pole, and 1010 against 1100 shows the data-direction skew."""
+"""Whole chain at one corner, then the edge run of one tap.
+
+Two short whole-chain runs, one after the other, each with the shift register preset to
+the 32 bits before it, give the gain against the ideal FIR and pole. The edge run gives
+the data-direction skew at the elements. `transfer.py edge` runs the edge run alone.
+"""
 
 import os
 import sys
@@ -17,21 +20,14 @@ CASES = decks.ROOT / "tests" / "cases"
 CIRCUITS = decks.ROOT / "circuits"
 CLOCKS = streams.CHAIN_CLOCKS
 STOP = (CLOCKS + 0.5) * PERIOD
-LEVEL_WINDOW = (8 * PERIOD, CLOCKS * PERIOD)
-PATTERN_WINDOW = (16 * PERIOD, CLOCKS * PERIOD)
+LEVEL_WINDOW = (4 * PERIOD, CLOCKS * PERIOD)
 FULL_SCALE = {0: 1.28, 1: 0.32}
 POLE_HZ = {0: 331e3, 1: 1.33e6}
 
-
-def preset(history):
-    """Initial conditions that put history[-k] in stage k, on both halves of each flop."""
-    lines = []
-    for stage in range(1, TAPS + 1):
-        high = history[-stage] == 1
-        q, qb = ("{vdd}", "0") if high else ("0", "{vdd}")
-        lines.append(f".ic v(xdut.q{stage})={q} v(xdut.qb{stage})={qb} "
-                     f"v(xdut.xshift.x{stage}.slave_q)={qb} v(xdut.xshift.x{stage}.slave_qb)={q}")
-    return "\n".join(lines)
+EDGE_TAP = 16
+EDGE_WIRE = "10f"               # the shift register's estimate on every Q and QB
+EDGE_LEAD = 0.1 * PERIOD        # each step's window opens this long before its clock edge
+EDGE_SPAN = 2e-9                # levels are averaged over this much at both ends of a window
 
 
 def chain(stream):
@@ -70,41 +66,148 @@ def deck(name, history, range_b):
 .param range_b={range_b} period={{1/24.576e6}}
 
 {chain(name)}
-{preset(history)}
-
+{streams.preset_switches(history, "xdut.xshift.x{}")}
 .control
-save v(outp) v(outn) v(xdut.q32)
+save v(outp) v(outn) v(xdut.q1) v(xdut.q32)
 tran 1n {STOP:.6e}
 let vdiff = v(outp) - v(outn)
+let q1 = v(xdut.q1)
 let q32 = v(xdut.q32)
-wrdata {name}.txt vdiff q32
+wrdata {name}.txt vdiff q1 q32
 .endc
 .end
 """
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+# EDGE RUN
+
+def edge_deck(sequence, stop):
+    static = []
+    for tap in range(1, TAPS + 1):
+        if tap != EDGE_TAP:
+            high, low = ("vdd", "0") if tap % 2 else ("0", "vdd")
+            static += [f"rstatic{tap} d{tap} {high} 1k", f"rstaticb{tap} db{tap} {low} 1k"]
+    inputs = " ".join("q2" if tap == EDGE_TAP else f"d{tap}" for tap in range(1, TAPS + 1))
+    inputs_b = " ".join("qb2" if tap == EDGE_TAP else f"db{tap}" for tap in range(1, TAPS + 1))
+    history = np.concatenate(([1 - sequence[0]], sequence[:streams.EDGE_FLOPS]))
+    return f"""edge run, tap {EDGE_TAP}
+{decks.header()}.include {CASES / 'edge.spice'}
+.option klu
+.param period={{1/24.576e6}}
+
+* Skew is read to a fraction of a picosecond. With reltol 1e-4 and the default trtol,
+* single edges still moved by about 2 ps, so the time-step control is tightened too.
+.option reltol=1e-4 trtol=1
+
+* SUPPLIES AND PINS
+vdd vdd 0 {{vdd}}
+vref vref_src 0 {{vref}}
+rvref vref_src vref 1
+
+* CLOCK AND STREAM
+vclk clk_src 0 pulse(0 {{vdd}} {{period-100p}} 200p 200p {{period/2-200p}} {{period}})
+rclk clk_src clk 50
+xstream din_src dinb_src 0 stream_edge
+rdin din_src din 50
+rdinb dinb_src dinb 50
+
+* FLOPS
+* x1 takes the stream, x2 is the tap's own flop and x3 loads it as the next stage would
+x1 din dinb clk q1 qb1 vdd 0 sendal_taps_ff
+x2 q1 qb1 clk q2 qb2 vdd 0 sendal_taps_ff
+x3 q2 qb2 clk q3 qb3 vdd 0 sendal_taps_ff
+cwire_q1 q1 0 {EDGE_WIRE}
+cwire_qb1 qb1 0 {EDGE_WIRE}
+cwire_q2 q2 0 {EDGE_WIRE}
+cwire_qb2 qb2 0 {EDGE_WIRE}
+
+* ARRAY
+* Every other tap is static, and the summing nodes are held at VREF/2.
+xarray {inputs} {inputs_b} sump sumn vref 0 sendal_taps_array
+vsump sump 0 {{vref/2}}
+vsumn sumn 0 {{vref/2}}
+{chr(10).join(static)}
+
+{streams.preset(history, "q{}", "qb{}", "x{}")}
+.control
+save i(vsump) i(vsumn) v(q2)
+* The element currents are integrated from the time points, and the extracted array's
+* tails last several nanoseconds, so the step is held to 0.5 ns. With 5 ns single
+* edges moved by up to 10 ps.
+tran 0.5n {stop:.6e}
+let isump = i(vsump)
+let isumn = i(vsumn)
+let q2 = v(q2)
+wrdata edge.txt isump isumn q2
+.endc
+.end
+"""
+
+
+def edge(folder):
+    """Runs the edge run and prints its skew and bit errors."""
+    sequence, stretches = streams.edge_run()
+    last = max(stop for _, stop in stretches.values()) - 1
+    stop = (last + 1) * PERIOD - EDGE_LEAD + 0.02 * PERIOD
+    decks.run(folder, {"edge": edge_deck(sequence, stop)})
+    time, isump, _, isumn, _, q2 = spicedata.read_table(folder / "edge.txt", 6)
+
+    # Sign convention: delta_ps > 0 when the data's falling transitions reach the
+    # elements later than its rising ones, summed over the Q and QB sides.
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deltas, spreads = {}, []
+    for name, period, _ in streams.EDGE_STRETCHES:
+        first, end = stretches[name]
+        clocks = np.array([m for m in range(first, end) if sequence[m] != sequence[m - 1]])
+        rising = sequence[clocks] == 1
+        # Each window runs up to the next transition, so that the 1100 steps settle fully.
+        length = len(period) // 2 * PERIOD
+        delay_q, step_q = measure.step_delays(time, isumn, clocks * PERIOD, EDGE_LEAD, length, EDGE_SPAN)
+        delay_qb, step_qb = measure.step_delays(time, isump, clocks * PERIOD, EDGE_LEAD, length, EDGE_SPAN)
+        # Q high pulls the element on SUMN low, and QB high the one on SUMP.
+        if np.any((step_q < 0) != rising) or np.any((step_qb > 0) != rising):
+            raise RuntimeError(f"element currents of the {name} stretch step against the data")
+        deltas[name] = 1e12 * measure.data_skew(delay_q, delay_qb, rising)
+        total = delay_q + delay_qb
+        spreads.append(1e12 * max(np.ptp(total[rising]), np.ptp(total[~rising])))
+        print(f"delta_{name}_ps = {deltas[name]:.4g}")
+        print(f"delay_{name}_ps = {1e12 * np.mean(total) / 2:.4g}")
+    print(f"delta_ps = {np.mean(list(deltas.values())):.4g}")
+    print(f"edge_spread_ps = {max(spreads):.4g}")
+
+    sampled = measure.sample_levels(time, q2, vdd / 2, last)
+    print(f"edge_bit_errors = {measure.bit_errors(sampled, sequence, 0)}")
+
+
+def transfer(folder):
     range_b = int(round(float(os.environ.get("SIGNOFF_RANGE_B", "0"))))
     runs = streams.chain_runs()
     decks.run(folder, {name: deck(name, history, range_b) for name, _, history, _ in runs})
 
-    measured, ideal, errors, means = [], [], 0, {}
+    measured, ideal, errors, errors_stage1 = [], [], 0, 0
+    vdd = float(os.environ["SIGNOFF_VDD"])
     for name, _, history, bits in runs:
-        time, vdiff, _, q32 = spicedata.read_table(folder / f"{name}.txt", 4)
-        sampled = measure.sample_levels(time, q32, float(os.environ["SIGNOFF_VDD"]) / 2, CLOCKS)
-        errors += measure.bit_errors(sampled, np.concatenate((history, bits)), 0)
-        if name in streams.CHAIN_LEVELS:
-            reference = measure.ideal_output(bits, FULL_SCALE[range_b], POLE_HZ[range_b], time, history)
-            measured.append(measure.window_mean(time, vdiff, *LEVEL_WINDOW))
-            ideal.append(measure.window_mean(time, reference, *LEVEL_WINDOW))
-            print(f"level_{name}_v = {measured[-1]:.6f}")
-        else:
-            means[name] = measure.window_mean(time, vdiff, *PATTERN_WINDOW)
+        time, vdiff, _, q1, _, q32 = spicedata.read_table(folder / f"{name}.txt", 6)
+        whole = np.concatenate((history, bits))
+        errors += measure.bit_errors(measure.sample_levels(time, q32, vdd / 2, CLOCKS), whole, 0)
+        errors_stage1 += measure.bit_errors(measure.sample_levels(time, q1, vdd / 2, CLOCKS), whole[TAPS - 1:], 0)
+        reference = measure.ideal_output(bits, FULL_SCALE[range_b], POLE_HZ[range_b], time, history)
+        measured.append(measure.window_mean(time, vdiff, *LEVEL_WINDOW))
+        ideal.append(measure.window_mean(time, reference, *LEVEL_WINDOW))
+        print(f"level_{name}_v = {measured[-1]:.6f}")
 
     print(f"gain_error_pct = {measure.level_gain_error_pct(measured, ideal):.5g}")
     print(f"bit_errors = {errors}")
-    print(f"pattern_diff_uv = {1e6 * (means['pattern_1010'] - means['pattern_1100']):.4g}")
+    print(f"bit_errors_stage1 = {errors_stage1}")
+
+
+def main():
+    if sys.argv[1:] not in ([], ["edge"]):
+        sys.exit("usage: transfer.py [edge]")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not sys.argv[1:]:
+        transfer(folder)
+    edge(folder)
 
 
 if __name__ == "__main__":

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from sendal import CLOCK_HZ, PERIOD, TAPS
-from sendal.measure import (bit_errors, gain_db_at, gain_error_pct, ideal_output, inl_pct,
+from sendal.measure import (bit_errors, data_skew, gain_db_at, gain_error_pct, ideal_output, inl_pct,
                             integrated_noise_uv, level_gain_error_pct, loop_gain_tian, offset_mv,
-                            phase_margin, sample_levels, sndr_db, step_error_pct, tap_levels,
+                            phase_margin, sample_levels, sndr_db, step_delays, step_error_pct, tap_levels,
                             window_mean)
 from sendal.streams import CASES, read_bits
 
@@ -256,6 +256,100 @@ def test_bit_errors_count_anywhere(where):
 def test_bit_errors_garbled(sampled, bits):
     with pytest.raises(ValueError):
         bit_errors(sampled, bits)
+
+
+# EDGES
+
+STEP = 2.5e-6
+LEAD = 0.1 * PERIOD
+
+
+def element_current(edges, delays, steps, tau=1.5e-9, offset=-3e-6, seed=3):
+    """Sum-node current: each step settles exponentially from edge + delay - tau on."""
+    t = np.sort(np.concatenate((jagged_grid((len(edges) + 2) * PERIOD, 20000, seed),
+                                np.concatenate([edge + delay - tau + np.linspace(0, 20 * tau, 400)
+                                                for edge, delay in zip(edges, delays)]))))
+    i = np.full(t.size, offset)
+    for edge, delay, step in zip(edges, delays, steps):
+        start = edge + delay - tau
+        after = t > start
+        i[after] += step * (1.0 - np.exp(-(t[after] - start) / tau))
+    return t, i
+
+
+def test_step_delays_of_known_steps():
+    edges = (np.arange(6) + 1) * PERIOD
+    delays = np.array([1.9e-9, 1.85e-9, 2.0e-9, -0.3e-9, 1.9e-9, 0.7e-9])
+    steps = STEP * np.array([1, -1, 1, -1, 1, -1])
+    t, i = element_current(edges, delays, steps)
+    found, sizes = step_delays(t, i, edges, LEAD, PERIOD, 2e-9)
+    assert np.allclose(found, delays, atol=2e-13, rtol=0)
+    assert np.allclose(sizes, steps, rtol=1e-6)
+
+
+def test_step_delays_ignore_the_current_between_steps():
+    edges = (np.arange(4) + 1) * PERIOD
+    delays = np.full(4, 1.9e-9)
+    steps = STEP * np.array([-1, 1, -1, 1])
+    t, i = element_current(edges, delays, steps, offset=0.0)
+    _, shifted = element_current(edges, delays, steps, offset=40e-6)   # same grid, as the delays agree
+    assert np.allclose(step_delays(t, i, edges, LEAD, PERIOD, 2e-9)[0],
+                       step_delays(t, shifted, edges, LEAD, PERIOD, 2e-9)[0], atol=1e-15, rtol=0)
+
+
+@pytest.mark.parametrize("case", ["no step", "outside", "nan", "lead", "length"])
+def test_step_delays_garbled(case):
+    edges = (np.arange(3) + 1) * PERIOD
+    t, i = element_current(edges, np.full(3, 1e-9), STEP * np.array([1, -1, 1]))
+    lead, length = LEAD, PERIOD
+    if case == "no step":
+        i = np.full(t.size, 1e-6)
+    elif case == "outside":
+        edges = np.append(edges, 10 * PERIOD)
+    elif case == "nan":
+        i[100] = np.nan
+    elif case == "lead":
+        lead = 0.0
+    elif case == "length":
+        length = LEAD
+    with pytest.raises(ValueError):
+        step_delays(t, i, edges, lead, length, 2e-9)
+
+
+def test_data_skew_sign_and_size():
+    # rising data: Q 1.846 ns, QB 1.902 ns; falling data: Q 1.902 ns, QB 1.849 ns
+    rising = np.array([True, False, True, False])
+    delay_q = np.array([1.846, 1.902, 1.846, 1.902]) * 1e-9
+    delay_qb = np.array([1.902, 1.849, 1.902, 1.849]) * 1e-9
+    assert data_skew(delay_q, delay_qb, rising) == pytest.approx(3e-12, abs=1e-18)
+    assert data_skew(delay_q, delay_qb, ~rising) == pytest.approx(-3e-12, abs=1e-18)
+    assert data_skew(delay_qb, delay_q, rising) == pytest.approx(3e-12, abs=1e-18)
+
+
+def test_data_skew_weights_each_direction_alike():
+    rising = np.array([True, True, True, False])
+    delay_q = np.array([1.0, 1.0, 1.0, 2.0]) * 1e-9
+    assert data_skew(delay_q, np.zeros(4), rising) == pytest.approx(1e-9)
+
+
+def test_data_skew_through_step_delays():
+    edges = (np.arange(6) + 1) * PERIOD
+    rising = np.array([True, False, True, False, True, False])
+    sign = np.where(rising, 1.0, -1.0)
+    q_delays = np.where(rising, 1.84e-9, 1.90e-9)
+    qb_delays = np.where(rising, 1.90e-9, 1.85e-9)
+    found_q, _ = step_delays(*element_current(edges, q_delays, -sign * STEP), edges, LEAD, PERIOD, 2e-9)
+    found_qb, _ = step_delays(*element_current(edges, qb_delays, sign * STEP), edges, LEAD, PERIOD, 2e-9)
+    assert data_skew(found_q, found_qb, rising) == pytest.approx(10e-12, abs=0.2e-12)
+
+
+@pytest.mark.parametrize("args", [([1e-9, 2e-9], [1e-9], [True, False]),
+                                  ([1e-9, 2e-9], [1e-9, 2e-9], [True, True]),
+                                  ([1e-9, 2e-9], [1e-9, 2e-9], [1, 0]),
+                                  ([1e-9, np.nan], [1e-9, 2e-9], [True, False])])
+def test_data_skew_garbled(args):
+    with pytest.raises(ValueError):
+        data_skew(*(np.asarray(arg) for arg in args))
 
 
 # LOOP STABILITY

@@ -220,6 +220,59 @@ def bit_errors(sampled, bits, delay=TAPS):
     return int(np.count_nonzero(sampled[delay:delay + count] != bits[:count]))
 
 
+# EDGES
+
+
+def step_delays(t, current, edges, lead, length, span):
+    """Delay and size of each current step against an ideal step at its edge time.
+
+    Each step is read in a window from edge - lead to edge - lead + length. The
+    levels before and after are the means over `span` at the window's two ends,
+    and the ideal current jumps from one to the other exactly at the edge. The
+    area of (ideal - current) over the window divided by the step is the delay,
+    so a step that comes late gives a positive delay. Returns (delays, steps).
+    """
+    t, i = _waveform(t, current)
+    edges = _vector("edges", edges)
+    lead = _number("lead", lead)
+    length = _number("length", length)
+    span = _number("span", span)
+    if not 0.0 < span < lead < length - span:
+        raise ValueError("need 0 < span < lead < length - span")
+
+    delays, steps = [], []
+    for edge in edges:
+        start, stop = edge - lead, edge - lead + length
+        before = window_mean(t, i, start - span, start)
+        after = window_mean(t, i, stop - span, stop)
+        step = after - before
+        if step == 0.0:
+            raise ValueError(f"no current step at {edge:g} s")
+        area = before * lead + after * (length - lead) - window_mean(t, i, start, stop) * length
+        delays.append(area / step)
+        steps.append(step)
+    return np.array(delays), np.array(steps)
+
+
+def data_skew(delay_q, delay_qb, rising):
+    """Data-direction skew (t_Q fall + t_QB rise) - (t_Q rise + t_QB fall).
+
+    delay_q and delay_qb are the delays of the elements driven from Q and QB at
+    the same data transitions, and rising tells which transitions take Q high.
+    Each direction is averaged over its own transitions.
+    """
+    delay_q = _vector("delay_q", delay_q)
+    delay_qb = _vector("delay_qb", delay_qb)
+    rising = np.asarray(rising)
+    if rising.shape != delay_q.shape or rising.dtype != bool:
+        raise ValueError("rising must be one bool per transition")
+    _same_length(("delay_q", delay_q), ("delay_qb", delay_qb))
+    if rising.all() or not rising.any():
+        raise ValueError("both data directions are needed")
+    total = delay_q + delay_qb
+    return float(np.mean(total[~rising]) - np.mean(total[rising]))
+
+
 # LOOP STABILITY
 
 

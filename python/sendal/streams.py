@@ -9,49 +9,96 @@ from sendal.modulator import modulate
 EDGE = 200e-12
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
-CHAIN_SEED = 2461
-CHAIN_CLOCKS = 48
-CHAIN_LEVELS = {"dc_low": -0.5, "dc_mid": 0.0, "dc_high": 0.5}
-CHAIN_PATTERNS = {"pattern_1010": (1, 0), "pattern_1100": (1, 1, 0, 0)}
+CHAIN_CLOCKS = 24
+CHAIN_LEVELS = {"dc_low": (-0.5, 2461), "dc_high": (0.5, 2463)}
 
 IDLE_SEED = 2462
 IDLE_CLOCKS = 120
+
+# Two flops ahead of the tap under test: the stream flop and the tap's own flop
+EDGE_FLOPS = 2
+EDGE_STRETCHES = (("1010", (1, 0), 6), ("1100", (1, 1, 0, 0), 10))
+EDGE_SETTLE = 2
 
 
 # STREAMS
 
 
-def chain_runs(seed=CHAIN_SEED):
+def chain_runs():
     """The whole-chain runs of the transfer bench as (name, nominal, history, bits).
 
     Each run starts with the shift register holding the 32 history bits, the newest
-    (history[-1]) in stage 1, so that the run begins settled. The DC levels come from
-    the modulator, the patterns continue their own phase.
+    (history[-1]) in stage 1, so that the run begins settled.
     """
     runs = []
-    for index, (name, level) in enumerate(CHAIN_LEVELS.items()):
-        bits = modulate(np.full(TAPS + CHAIN_CLOCKS, level), seed + index)
+    for name, (level, seed) in CHAIN_LEVELS.items():
+        bits = modulate(np.full(TAPS + CHAIN_CLOCKS, level), seed)
         runs.append((name, level, bits[:TAPS], bits[TAPS:]))
-    for name, period in CHAIN_PATTERNS.items():
-        whole = np.resize(np.array(period, dtype=np.uint8), TAPS + CHAIN_CLOCKS)
-        runs.append((name, 0.0, whole[:TAPS], whole[TAPS:]))
     return runs
 
 
-def idle_stream(seed=IDLE_SEED):
-    return modulate(np.zeros(IDLE_CLOCKS), seed)
+def idle_run(seed=IDLE_SEED):
+    """History and bits of the idle stream, split as in chain_runs."""
+    bits = modulate(np.zeros(TAPS + IDLE_CLOCKS), seed)
+    return bits[:TAPS], bits[TAPS:]
+
+
+def edge_run():
+    """The tap sequence of the edge run and the clocks whose transitions it measures.
+
+    The tap's flop holds sequence[m] from the rising edge m T on. The first EDGE_FLOPS
+    entries are the preset of the tap's flop and the stream flop, and the rest is DIN.
+    Returns (sequence, {stretch: (first, stop)}), where edges first <= m < stop count.
+    """
+    parts, measured, start = [], {}, 0
+    for name, period, clocks in EDGE_STRETCHES:
+        parts.append(np.resize(np.array(period, dtype=np.uint8), clocks))
+        measured[name] = (start + EDGE_SETTLE, start + clocks)
+        start += clocks
+    return np.concatenate(parts), measured
+
+
+def preset(history, q, qb, flop):
+    """.ic lines that put history[-k] in stage k, on both halves of each flop.
+
+    q, qb and flop are format strings of the stage number, for example "xdut.q{}".
+    """
+    lines = []
+    for stage in range(1, len(history) + 1):
+        high = history[-stage] == 1
+        level, inverse = ("{vdd}", "0") if high else ("0", "{vdd}")
+        lines.append(f".ic v({q.format(stage)})={level} v({qb.format(stage)})={inverse} "
+                     f"v({flop.format(stage)}.slave_q)={inverse} v({flop.format(stage)}.slave_qb)={level}")
+    return "\n".join(lines) + "\n"
+
+
+def preset_switches(history, flop, supply="vdd"):
+    """Switches that hold both slave latches of stage k at history[-k] until 10 ps into a transient.
+
+    The whole-chain decks preset the register with these rather than with .ic. ngspice
+    clears the matrix row of every .ic node at every Newton iteration of the operating
+    point, and with 128 such nodes the operating point alone took 14 minutes of CPU at tt.
+    """
+    lines = [".model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
+             "vpreset preset 0 pwl(0 1 10p 0)"]
+    for stage in range(1, len(history) + 1):
+        high = history[-stage] == 1
+        low_rail, high_rail = ("0", supply) if high else (supply, "0")
+        lines.append(f"spreset_q{stage} {flop.format(stage)}.slave_q {low_rail} preset 0 preset_switch")
+        lines.append(f"spreset_qb{stage} {flop.format(stage)}.slave_qb {high_rail} preset 0 preset_switch")
+    return "\n".join(lines) + "\n"
 
 
 # PWL SOURCE
 
 
-def pwl_points(bits):
-    """(time, level) corners of DIN: 0 before bit 0, bit n launched at (n + 0.5) T.
+def pwl_points(bits, before=0):
+    """(time, level) corners of DIN: `before` until bit 0, bit n launched at (n + 0.5) T.
 
     Each change starts at its launch time and ramps linearly for 200 ps.
     """
-    points = [(0.0, 0)]
-    level = 0
+    points = [(0.0, before)]
+    level = before
     for n, bit in enumerate(np.asarray(bits).tolist()):
         if bit != level:
             launch = (n + 0.5) * PERIOD
@@ -65,22 +112,46 @@ def _time(seconds):
     return f"{seconds * 1e9:.6f}n"
 
 
-def subckt_text(name, bits, seed, per_line=4):
+def _checked_bits(bits):
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise ValueError("bits must be a non-empty sequence of 0 and 1")
-    pairs = [f"{_time(time)} {'{vdd}' if level else '0'}" for time, level in pwl_points(bits)]
+    return bits
+
+
+def _pwl_lines(source, node, points, per_line):
+    pairs = [f"{_time(time)} {'{vdd}' if level else '0'}" for time, level in points]
+    lines = [f"{source} {node} VSS pwl({pairs[0]}"]
+    for k in range(1, len(pairs), per_line):
+        lines.append("+ " + " ".join(pairs[k:k + per_line]))
+    lines[-1] += ")"
+    return lines
+
+
+def subckt_text(name, bits, seed, per_line=4):
+    bits = _checked_bits(bits)
     lines = [
         f"* stream_{name}, generated by python3 -m sendal.streams"
         + (f" with seed {seed}" if seed is not None else ""),
         f"* {bits.size} bits, DIN launched at (n + 0.5) T with 200 ps ramps, T = 1/24.576 MHz",
         f".subckt stream_{name} OUT VSS",
-        f"v1 OUT VSS pwl({pairs[0]}",
+        *_pwl_lines("v1", "OUT", pwl_points(bits), per_line),
+        ".ends",
     ]
-    for k in range(1, len(pairs), per_line):
-        lines.append("+ " + " ".join(pairs[k:k + per_line]))
-    lines[-1] += ")"
-    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def pair_subckt_text(name, bits, per_line=4):
+    """DIN on OUT and its complement on OUTB, with equal edges."""
+    bits = _checked_bits(bits)
+    lines = [
+        f"* stream_{name}, generated by python3 -m sendal.streams",
+        f"* {bits.size} bits and their complement, launched at (n + 0.5) T with 200 ps ramps, T = 1/24.576 MHz",
+        f".subckt stream_{name} OUT OUTB VSS",
+        *_pwl_lines("v1", "OUT", pwl_points(bits), per_line),
+        *_pwl_lines("v2", "OUTB", pwl_points(1 - bits, before=1), per_line),
+        ".ends",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -105,14 +176,21 @@ def write_cases(directory=CASES):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
 
-    for index, (name, _, history, bits) in enumerate(chain_runs()):
-        seed = CHAIN_SEED + index if name in CHAIN_LEVELS else None
+    for name, (_, seed) in CHAIN_LEVELS.items():
+        history, bits = next((history, bits) for run, _, history, bits in chain_runs() if run == name)
         (directory / f"chain_{name}.spice").write_text(subckt_text(name, bits, seed))
         (directory / f"chain_{name}.bits").write_text(bits_text(np.concatenate((history, bits))))
 
-    bits = idle_stream()
+    history, bits = idle_run()
     (directory / "idle.spice").write_text(subckt_text("idle", bits, IDLE_SEED))
-    (directory / "idle.bits").write_text(bits_text(bits))
+    (directory / "idle.bits").write_text(bits_text(np.concatenate((history, bits))))
+    (directory / "idle_preset.inc").write_text(
+        "* Preset of the power bench's shift register to the idle history, generated by python3 -m sendal.streams\n"
+        + preset_switches(history, "xshift.x{}", "vdd_shift"))
+
+    sequence, _ = edge_run()
+    (directory / "edge.spice").write_text(pair_subckt_text("edge", sequence[EDGE_FLOPS:]))
+    (directory / "edge.bits").write_text(bits_text(sequence))
 
 
 def main(argv=None):
