@@ -32,8 +32,8 @@ extract: layout
 	$(PYTHON) layout/ground_coupling.py
 
 # MAIN JOB
-# The whole chain at typical, range A: gain error, bit errors and the 1010 against 1100 difference
-run: setup
+# The whole chain at typical, range A: gain error, bit errors and the edge run's skew
+run: setup extract
 	signoff sim signoff/sendal_taps.toml transfer --corner tt
 
 # CPU time of one 2 us whole-chain transient, recorded in the README

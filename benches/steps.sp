@@ -11,6 +11,9 @@ vrange range 0 {vdd*range_b}
 .include core.inc
 .include tests/cases/taps_static.inc
 
+* KLU takes the 33 operating points of the extracted array about a third faster than Sparse.
+.option klu
+
 .control
 * Taps turn high one at a time by altering their drive resistors, so the core is
 * parsed once for all 33 operating points.

@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. Each finding below was shown with a failing case, and the plan
-carries its fix. A second reading of the plan added the cases C1 to C4. This table keeps
+carries its fix. A second reading of the plan added the cases C1 to C4, and a review of
+the second and third steps of the plan added G1 and F1 to F5. This table keeps
 the state of each finding in the project and the run that covers it. Where the covering
 part is not built yet, the finding says so and its part stands in ``signoff/pending``.
 
@@ -43,8 +44,9 @@ Review of the plan
        42 ps at ss_cold, which folds HD2 into the band.
      - Equal Q and QB loads, a tap's two drivers side by side, a skew budget of 10 ps, edge
        areas for the model from a whole-chain run.
-     - The transfer bench prints ``pattern_diff_uv``, the 1010 against 1100 difference, at
-       every corner. The model's SNDR at every corner is not built yet.
+     - The transfer bench's edge run prints the skew ``delta_ps`` at every corner: one
+       tap's flop, fed by a flop, driving its elements in the extracted array. The
+       model's SNDR at every corner is not built yet.
    * - R4
      - medium
      - DIN launched on the rising edge is sampled inside its own transition at stage 1,
@@ -74,8 +76,8 @@ Review of the plan
        one timed 2 us whole-chain run.
      - The README records the CPU time of the 2 us whole-chain run and the CI wall time.
        The run took about 460 s of CPU, far above the estimate, so the transfer bench runs
-       five preset whole-chain transients of 48 clocks instead of 20 us per corner (design
-       notes).
+       two preset whole-chain transients of 24 clocks per corner instead of 20 us (see G1
+       and F1).
    * - R8
      - medium
      - Q and QB each drive a driver gate and its route, so the shift register takes about
@@ -138,6 +140,5 @@ Second reading of the plan
        delay for 0 and 1 enters the skew twice, and equal loads do not remove it.
      - The flop is two identical transmission-gate halves on the same local clocks, one
        carrying D to Q and the other DB to QB, each feeding one driver.
-     - Fixed in sendal_taps_ff. The skew at the driver outputs is recorded per corner in
-       the design notes, and the transfer bench prints ``pattern_diff_uv`` at every
-       corner.
+     - Fixed in sendal_taps_ff. The edge run of the transfer bench prints the skew at
+       every corner, and the crossings of the design notes stay within 0.7 ps.
