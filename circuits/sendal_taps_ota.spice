@@ -132,8 +132,8 @@ xrsense_n_27 sense_n_26 sense_n_27 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
 xrsense_n_28 sense_n_27 sense_n_28 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
 xrsense_n_29 sense_n_28 sense_n_29 VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
 xrsense_n_30 sense_n_29 sense VSS sky130_fd_pr__res_high_po w=0.35 l=7.07
-xcs_p SENSEP sense sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ bypasses the sense resistors above the CM crossover
-xcs_n SENSEN sense sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ matches cs_p
+xcs_p SENSEP sense sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ 4 pF, bypasses the sense resistors from 170 kHz, well under the CM crossover
+xcs_n SENSEN sense sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72 $ matches cs_p
 cwire_sense sense VSS 20f $ estimated wire load
 
 * VREF/2 DIVIDER, 480 kOhm a half
@@ -262,28 +262,46 @@ xc_half half VSS sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 $ 2 pF filters the d
 cwire_half half VSS 20f $ estimated wire load
 
 * CMFB AMPLIFIER
-xcm_tail cm_mid VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ 10 uA
-xcm_tail_casc cm_common VBPC cm_mid VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ same density as the tail cascode
-xcm_sense steer sense cm_common cm_common sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ W*L 200 um2, its offset is the CM offset
-xcm_ref dump half cm_common cm_common sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58 $ matches cm_sense
-xsteer_fixed steer VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ takes 4 of 5 uA, so the diode sees the whole error current
-xsteer_diode steer steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1 uA, short for a steer pole well above the CM crossover
+xcm_tail cm_mid VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 12 uA, leaves 2 uA a side for the diodes
+xcm_tail_casc cm_common VBPC cm_mid VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ same density as the tail cascode
+xcm_sense steer sense cm_common cm_common sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ W*L 200 um2 for the CM offset, W/L 50 keeps the pair saturated with fast hot PMOS
+xcm_ref dump half cm_common cm_common sky130_fd_pr__pfet_01v8_lvt w=100 l=2 nf=1 ad=29 as=29 pd=200.58 ps=200.58 $ matches cm_sense
+xsteer_fixed steer VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ takes 4 of 6 uA, so the diodes see the whole error current
 xdump_fixed dump VBN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=20 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matches steer_fixed
-xdump_diode dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches steer_diode
+
+* STEERING MIRROR
+* Every device here is one unit of 1.5/1.5 um, repeated. Over the kit's corners the current per
+* finger of a multi-finger device moves by up to 9 % against a single finger, which put the output
+* common mode 5 mV off at fs_hot.
+xsteer_diode_1 steer steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 2 uA in two units, a steer pole twice as high and a CM crossover near 1 MHz
+xsteer_diode_2 steer steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdump_diode_1 dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches the steer diode
+xdump_diode_2 dump dump VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsteal_casc tail VBNC steal_mid VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ keeps the stealer from loading the tail node
-xsteal steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=16.5 l=1.5 nf=11 ad=4.785 as=4.785 pd=33.58 ps=33.58 $ 11 fingers of the diode, about 10 uA taken from the tail
+xsteal_01 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 11 units against the diode's 2, about 10 uA from the tail; the odd unit makes up for the stealer's lower vds
+xsteal_02 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_03 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_04 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_05 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_06 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_07 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_08 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_09 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_10 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsteal_11 steal_mid steer VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xoff_steer steer disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clamps only while disabled
 xoff_dump dump disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clamps only while disabled
 
 * LATCH BREAKER
 * Without this branch the circuit also has a DC solution with both outputs near VDD, where the
 * summing nodes starve the tail. It stays off in normal operation and pushes the folding nodes
-* up once the reference half of the CMFB pair carries more than about 6 uA.
-xbreaker_n breaker dump VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the dump diode
+* up once the reference half of the CMFB pair carries more than about 8 uA.
+xbreaker_n_1 breaker dump VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ copies the dump diodes
+xbreaker_n_2 breaker dump VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbreaker_fixed breaker VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4 uA threshold
-xbreaker_diode breaker breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8 uA in the latched state
-xinject_p fold_p breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 24 uA in the latched state, more than the sink
-xinject_n fold_n breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches inject_p
+xbreaker_diode breaker breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA in the latched state
+xinject_p fold_p breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six times the diode, 24 uA in the latched state, more than the sink
+xinject_n fold_n breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches inject_p
 xoff_breaker breaker EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clamps only while disabled
 
 .ends sendal_taps_ota
