@@ -1,9 +1,9 @@
 Design notes
 ============
 
-Each design failure met while building the first cut, with its cause and fix. Runs named
-here are scratch ngspice decks on the schematic, at the corner given, unless a testbench of
-``signoff/sendal_taps.toml`` is named.
+Each design failure met while building the circuit, its benches and its layout, with its
+cause and fix. Runs named here are scratch ngspice decks at the corner given, unless a
+testbench of ``signoff/sendal_taps.toml`` is named.
 
 OTA and bias
 ------------
@@ -49,6 +49,51 @@ Noise of the first cut
    NMOS sinks. Sinks of L = 20 um and an input pair of W*L = 800 um2 per device brought
    the OTA alone to about 5.1 uVrms.
 
+Thin common-mode phase margin
+   The common-mode loop kept 62.4 degrees at ff_hot and 60.6 degrees at ss_passive_low
+   (loop bench, extracted array). Node-to-node ratios along the loop showed the main lag
+   at the steer node, a pole near 9 MHz where a 1 uA diode drove an 11-finger stealer and
+   the drain of a 200 um pair, which cost 8 to 12 degrees at a crossover of 1.3 to
+   1.8 MHz. The sense network's 1 pF against the CMFB pair's gate added 2 to 4 degrees.
+   The steer and dump diodes now carry 2 uA each, the CMFB tail 12 uA, the steal ratio is
+   11:2 and the sense capacitors are 4 pF, which puts the sense zero near 170 kHz and the
+   crossover at 0.73 to 1.14 MHz. The worst common-mode margin is now 71.6 degrees
+   (ff_hot_lv, range A) over the three corners and eight crossings, and the 4 pF on the
+   outputs costs 1.3 degrees of differential margin everywhere.
+
+Stealer ratio moving with the corner
+   The stealer was one device of 11 fingers copied from a single-finger diode. Over the
+   kit's corners the current per finger of a multi-finger device moves against a single
+   finger (+7.4 % at fs_hot, -8.6 % at sf_cold in a scratch mirror), so the output common
+   mode ran from -2.8 to +5.4 mV and left 0.6 mV of the startup row's 6 mV window at
+   fs_hot. The diodes, stealer and breaker copies are repeated single-finger units of
+   1.5/1.5 um, and the output common mode spans -0.4 to +2.9 mV over the 11 corners
+   (scratch operating points, schematic array).
+
+CMFB pair near triode
+   The CMFB pair of 200/1 ran with 0.10 V across it and a gm/gds of 5 to 7 at fs_hot,
+   which doubled its offset there. At 100/2, the same area, it has 0.20 V and a gm/gds
+   of about 30.
+
+Latch breaker too weak after the CMFB change
+   With the new currents the breaker pushed only 12 uA into the folding nodes in the
+   latched state against the 24 uA sinks, and scratch range-B operating points at six
+   corners settled with both outputs near VDD. The breaker now copies the dump diodes one
+   to one and the inject devices are twice as wide, 24 uA when latched, with the same 2x
+   margin against its 4 uA threshold in normal operation. An operating point started
+   from outputs forced to 1.7 V returns to 0.600 V at eight corners, both ranges and
+   three levels (scratch).
+
+Loop gain at fs_hot below the plan's 80 dB
+   The differential loop gain at fs_hot is 73.4 dB in range A and 76.0 dB in range B
+   (loop bench, extracted array), the same before and after the CMFB change. The LVT
+   output PMOS needs only 0.28 V of VSG at 60 uA there, while the PMOS source above the
+   class-AB control keeps its 0.19 V, so its cascode is left with 0.10 V and runs in
+   triode. It cannot be mended at either end within this stage: at ss_cold the floating
+   pair already has only 0.09 V on the high output, and a narrower top cascode cost 6 dB
+   at tt. The plan's 80 dB is a design target behind the inl row, not a row of its own,
+   and inl was not run at fs_hot. It stays open for the next stage.
+
 Flop, shift register and array
 ------------------------------
 
@@ -72,9 +117,57 @@ False edge skew at reltol 1e-3
 
 Register state at power-up
    The operating point leaves Q and QB high in every stage, so both drivers of each tap
-   are low until 33 clocks have passed. The power bench averages from clock 34 on, and
-   the transfer bench presets the register with initial conditions on both halves of
-   every flop.
+   are low until 33 clocks have passed. The power and transfer benches therefore preset
+   both halves of every flop, and the power bench averages 16 clocks after two clocks of
+   settling.
+
+Drawn array
+-----------
+
+The element array is drawn by layout/sendal_taps_array.py. Each element is two columns of
+30 units at equal distances either side of the centre line, so the 64 elements share one
+centroid. The columns stand at a 1.1 um pitch, 132 of them with the dummies, and the array
+is 149 um by 412 um. The failures below were met while drawing, and each was found by the
+sign-off configuration signoff/sendal_taps_array.toml.
+
+PMOS n-well on a net of its own
+   LVS found the drivers' n-well as a separate net, not VREF. The li1 that joins the PMOS
+   source strips to the n-tap strip started 0.015 um above the top of the strips' own li1,
+   so the tap and the well never reached VREF. The same gap sat on the drain link, where
+   the output's met1 hid it. Both links now overlap by 0.3 um.
+
+Local interconnect contacts too close
+   KLayout's deck reported 3,136 ct.2 errors and Magic 6,272 mcon.2 errors, because the
+   mcons of each resistor head sat at the licon pitch of 0.34 um, a 0.17 um gap against
+   0.19 um. They now sit at a 0.36 um pitch.
+
+Elements bench with the sparse solver
+   The elements bench took about 140 s a run with ngspice's default sparse solver, most of
+   it in 33 factorisations of the extracted array. With KLU each operating point takes
+   about 0.55 s, so the deck selects KLU.
+
+A loop counter lost after each operating point
+   The elements deck first counted its 33 patterns with a vector, which was gone from the
+   current plot after the first ``op`` ("vector k is not available"). It now loops with
+   ``foreach`` and keeps VDD in a shell variable.
+
+Planted fault below the row it was aimed at
+   One unit of element n5 shorted by its jumper moves that tap's step by only 0.82 % at
+   tt (a nominal run on a patched copy), inside the 1 % of the row element_steps, since
+   only one of the tap's two elements changes. The fault is aimed at LVS, which sees the
+   merged element 1.7 % short.
+
+Coupling capacitance and the matrix
+   With Magic's extraction in the analog core, one operating point of the levels bench
+   took 27 s of CPU with KLU against 4 s with the schematic array, and 22 s of it was
+   matrix factorisation. The 9,226 coupling capacitors of a few tens of aF between
+   neighbouring columns turn 64 resistor chains into a mesh, and the fill-in grew the matrix
+   from 54,000 to 201,000 non-zeros. The core and whole-chain benches therefore simulate the
+   extraction with every coupling capacitor between two signal nets split into two
+   capacitors of the same value to VSS (layout/ground_coupling.py, run by ``make
+   extract``). Capacitors to VSS and VREF are kept. On the offset bench at tt, sample 1, the
+   full extraction gave 1.138 mV and the split one 1.121 mV, and the run took 148 s and
+   87 s of CPU with KLU. The element_steps row is judged on Magic's extraction as it is.
 
 Testbenches
 -----------
@@ -82,16 +175,56 @@ Testbenches
 Whole-chain transients far slower than planned
    The plan put the whole chain at about 20 us of transient per corner. A 2 us whole-chain
    run at reltol 1e-4 takes 395 to 460 s of CPU at tt, so 20 us would take over an hour per
-   corner, and a first 26.8 us stream had not finished after 47 minutes. The elements of
-   60 units add about 40 % over plain resistors, and the 1190 transistors of the shift
-   register take most of the rest. A time step capped at 0.2 ns cost another factor of
-   1.7. The transfer bench now runs five whole-chain transients of 48 clocks in parallel,
-   each starting with the register preset to the 32 bits before it, so that it begins
-   settled: three modulator streams at DC (-0.5, 0 and +0.5 of full scale) for the gain
-   against the ideal FIR and pole, and the 1010 and 1100 patterns. The five-level DC
-   sweep of the plan is left to the real-number model. In the CI run each of these
-   transients took 22 to 25 minutes of CPU, and the steps testbench 5 to 8 minutes of CPU
-   for each mismatch sample, so the two dominate the CI time.
+   corner. The elements of 60 units add about 40 % over plain resistors, and the 1190
+   transistors of the shift register take most of the rest. The first landing ran five
+   whole-chain transients of 48 clocks in parallel at each corner, which took 22 to 25
+   minutes of CPU each under CI's load. The transfer bench now runs two decks of 24
+   clocks, one after the other, from a preset register (modulator streams at -0.5 and
+   +0.5 of full scale), and the 1010 and 1100 patterns have given way to the one-tap edge
+   run. The five-level DC sweep of the plan is left to the real-number model.
+
+Operating point with the register preset by .ic
+   A 24-clock whole-chain deck took 1,176 s of CPU at tt, 825 s of it in the operating
+   point: ngspice clears the matrix row of every ``.ic`` node at every Newton iteration,
+   and the preset holds 128 nodes through about 1,500 iterations. A ``.nodeset`` is no
+   substitute, since every latch came out with Q high. The decks now hold both slave
+   latches of every stage at the preset value through bench switches (1 Ohm on, 1 TOhm
+   off) that open 10 ps into the run, and a deck takes about 234 s. Stage 32 and the
+   edge run's second flop read no bit error.
+
+Skew lost in numerical scatter
+   With the default trtol, single transitions of the edge run moved by about 2 ps on the
+   schematic array, and one outlier made the skew read 1.16 ps where the settled value is
+   -0.03 ps. With the extracted array and a 5 ns step limit they moved by up to 10 ps,
+   since the current error is integrated over long tails from sparse time points. The
+   edge run takes trtol=1 and a 0.5 ns step limit, where trapezoid and PCHIP integration
+   of the same data agree within 0.2 ps, and each 1100 window runs to the next
+   transition, because the extracted tails still hold 0.55 % of the step after 36.6 ns.
+
+Operating points that need gmin stepping
+   Every operating point of the analog core fails direct Newton from ngspice's starting
+   guess and needs dynamic gmin stepping, 1,100 to 1,350 iterations at tt, with the array
+   or with two plain 15 kOhm resistors in its place. From the default guess Newton is
+   drawn toward the state with both outputs low, where the class-AB gates and the folding
+   nodes leave the rails. From a ``.nodeset`` of every node at the solution it converges
+   in 7 iterations, and still in 7 to 9 with every node moved by up to 30 mV, so the
+   operating point itself is well conditioned. A DC sweep does not continue from the last
+   point here either: ``dc`` steps of 1 mV or less need gmin stepping at every point.
+   Lengths moved off the model's bin edges, the disable clamps removed, ideal sources for
+   the class-AB bias or the floating pair, ``rshunt``, ``gmin``, ``gminfactor``,
+   ``itl1=3000``, source stepping and ``.nodeset`` of the outputs, folding nodes or tail
+   at rounded values did not help. A nodeset of the whole core from the all-zeros
+   solution did not carry to the other 32 levels of the steps bench (29,396 iterations for
+   them). This is not fixed yet, and it sets the CPU of the steps bench: 33 operating
+   points of about 1,300 iterations for every mismatch sample. Alter in place of reset
+   removed the 33 re-parses of the core, and KLU cuts each factorisation.
+
+The inl window kept at 1.6 us
+   A 20-clock inl run read 0.0078 % at tt in range A against 0.0022 % for the 1.6 us run,
+   because the patterns still settle at the tens-of-uV level (the 1100 level drifts by
+   35 uV over the 16-clock window). The inl bench keeps 1.6 us for its three clocked
+   patterns, and only the static levels became operating points. The offset bench runs 16
+   clocks and averages clocks 4 to 16, which moved tt sample 1 by 7.6 uV.
 
 Vectors lost across plots
    ngspice starts a new plot for every analysis, so a vector made after one ``op`` is gone
@@ -100,12 +233,6 @@ Vectors lost across plots
    writes the raw probe data of each run to a file and combines them in Python. A print
    in a loop names the plot too (``op3.level``), which the steps testbench first failed
    to read.
-
-Pattern windows too short for the pole
-   With 64 clocks of 1010 and of 1100, the ideal output alone differed by -105 uV between
-   the two windows in range A, because the 330 kHz pole still held the change of register
-   contents. That is more than the 39 uV that the difference is meant to show at the edge
-   budget. The patterns now run 128 clocks each, which leaves -0.4 uV in the ideal output.
 
 Runs outside CI
 ---------------
@@ -132,10 +259,56 @@ Output devices at all-ones
    the low output; range B, 149.7, 37.4, 68.5 and 60.9 uA. Every device keeps more than the
    30 uA of the plan. The loop testbench prints these currents at every corner.
 
-OTA crossings
-   With the OTA's own scratch loads at fast-hot with 1.62 V, slow-cold with 1.98 V, the
-   resistors against the transistors, and the fs and sf models, the loop gain stayed at
-   80.6 dB or more, the differential phase margin at 72.1 degrees or more, the
-   common-mode phase margin at 60.7 degrees or more, and every output device at 33.2 uA
-   or more. These are scratch decks on the OTA and bias with a plain 15 kOhm source for
-   the array.
+Crossings
+   ``make crossings`` runs the loop, levels, startup, noise and edge benches at the
+   corners of benches/crossings.toml, a configuration that includes the sign-off one and
+   adds eight corners: slow and cold at 1.98 V (ss_cold_hv), fast and hot at 1.62 V
+   (ff_hot_lv), the sf and fs models cold at 1.62 V and hot at 1.98 V, and the passives
+   against the transistors (high resistors and capacitors at ff, 85 C and 1.98 V; low ones
+   at ss, -20 C and 1.62 V). Every figure below is the worst over both ranges and, for
+   the loop, the three judged levels, on the extracted array with the OTA of this
+   landing. No block stopped working and no row was missed at a crossing, so no crossing
+   became a row of its own.
+
+   =================  ======  ======  =========  =========  =======  =======  =======
+   Corner             pm_cm   pm      loop gain  out floor  gain     startup  noise
+                      (deg)   (deg)   (dB)       (uA)       (%)      (us)     (uV)
+   =================  ======  ======  =========  =========  =======  =======  =======
+   tt                 75.5    77.4    94.0       38.6       0.247    5.98     5.98
+   ss_cold            78.1    82.1    94.7       39.1       0.611    6.65     6.04
+   ff_hot             72.3    72.2    82.3       36.3       0.196    5.48     5.91
+   ss_cold_hv         79.0    84.4    95.7       46.7       0.135    6.59     6.03
+   ff_hot_lv          71.6    70.6    80.6       33.1       0.523    5.46     5.93
+   sf_cold            75.5    77.8    93.9       37.3       0.359    6.34     5.93
+   sf_hot             75.0    77.3    92.1       41.8       0.167    6.07     5.92
+   fs_cold            75.7    77.0    93.8       35.1       0.655    5.89     6.06
+   fs_hot             75.7    76.5    73.4       38.1       0.172    6.65     6.05
+   ff_passive_high    77.7    80.8    82.5       36.9       0.147    6.39     6.15
+   ss_passive_low     72.7    73.0    94.4       38.4       0.813    5.90     5.81
+   =================  ======  ======  =========  =========  =======  =======  =======
+
+   Before the CMFB change the worst common-mode margin was 60.6 degrees (ss_passive_low,
+   range A). The edge run gave the skew below in ps (positive when the data's falling
+   transitions reach the elements later than its rising ones), with no bit error at any
+   corner. The spread is the largest scatter of single transitions, a measure of the
+   numerical noise.
+
+   =================  ======  ======  ======  ======  ============
+   Corner             skew    1010    1100    spread  common delay
+   =================  ======  ======  ======  ======  ============
+   tt                 -0.18   -0.25   -0.11   0.19    9.44 ns
+   ss_cold            +0.25   -0.57   +1.06   2.08    10.73 ns
+   ff_hot             -0.17   -0.15   -0.19   0.47    8.23 ns
+   ss_cold_hv         -0.30   -0.55   -0.05   0.86    10.57 ns
+   ff_hot_lv          -0.05   -0.12   +0.03   0.04    8.31 ns
+   sf_cold            -0.17   -0.27   -0.07   0.15    9.36 ns
+   sf_hot             -0.27   -0.43   -0.10   0.21    9.66 ns
+   fs_cold            -0.10   +0.16   -0.36   0.41    9.35 ns
+   fs_hot             -0.21   -0.30   -0.12   0.84    9.69 ns
+   ff_passive_high    -0.69   -0.95   -0.42   1.87    11.53 ns
+   ss_passive_low     -0.01   -0.30   +0.27   1.58    7.73 ns
+   =================  ======  ======  ======  ======  ============
+
+   The edge figures were taken with the OTA before its CMFB change, which the edge run
+   does not contain (its summing nodes are held by bench sources). Inl at the crossings,
+   offset at the crossings and power after the change were not run outside CI.

@@ -142,3 +142,70 @@ Second reading of the plan
        carrying D to Q and the other DB to QB, each feeding one driver.
      - Fixed in sendal_taps_ff. The edge run of the transfer bench prints the skew at
        every corner, and the crossings of the design notes stay within 0.7 ps.
+
+Review of the second and third steps
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - G1
+     - high
+     - The first landing's CI took 90 minutes on 8 cores. Fifteen whole-chain decks of
+       1.2 GB each shared 8 cores, and steps re-parsed the core 33 times per sample. On 2
+       cores the same run would take about six hours.
+     - A budget of 180 CPU-minutes for all simulation, decks one at a time inside a
+       command bench, ``alter`` instead of ``reset``, whole-chain decks of about 24 clocks
+       from a preset, and the one-tap edge run in place of the 1010 and 1100 decks.
+     - Built. The README's CI time table gives the minutes of every bench from the last
+       full CI run. That run took 44 minutes of wall time on 8 cores and 335 CPU-minutes,
+       so the budget is not met yet: steps alone took 145 CPU-minutes, because every
+       operating point of the analog core needs gmin stepping (design notes).
+   * - F1
+     - high
+     - Two or three 48-clock decks per corner and a model fault that reruns the whole model
+       bench at three corners put the budget at 237 to 261 CPU-minutes.
+     - Two DC decks of about 24 clocks, a lean model bench, faults budgeted at 35
+       CPU-minutes, 180 in all.
+     - The transfer bench runs two 24-clock decks per corner and the edge run, 39.5 CPU-minutes at three corners
+       in the last CI run against a share of 30.
+       The model bench and its fault are not built yet.
+   * - F2
+     - high
+     - With sendal_taps_ctrl in every whole-chain deck and no preset, its flops leave the
+       operating point reset, the register is flushed and the transfer reads about half of
+       each level, while power with the bias off reads 0.2 mW and passes falsely.
+     - Every whole-chain deck presets the controller to play, and the transfer bench fails
+       unless the bias enable is high and stage 1 follows DIN from the first clock.
+     - Not built yet: sendal_taps_ctrl stands in ``signoff/pending``. The whole-chain
+       decks preset the register through bench switches that open 10 ps into the run.
+   * - F3
+     - medium
+     - A toggle flop under asynchronous reset holds its value, and one outside the reset
+       starts unknown in Icarus, so the idle pattern in the off state cannot pass the
+       reset test.
+     - Off is a constant 0 into stage 1, range A and the bias off. Start feeds the idle
+       pattern from a toggle flop that leaves reset at 0.
+     - Not built yet: the logic bench and the Icarus reset test come with
+       sendal_taps_ctrl.
+   * - F4
+     - medium
+     - A 2^18-point FFT has 94 Hz bins, so the window spreads the edge term's DC into the
+       band and SNDR reads about 80 dB where the errors give 87.6 dB.
+     - The record's mean is removed before the window, 2^20 points, the DC bins left out
+       of the band and its lower edge stated.
+     - Not built yet: the measurement comes with the model bench.
+   * - F5
+     - medium
+     - The static HD3 near -115 dBc at -3 dBFS lies below what a reltol 1e-4 transient
+       resolves, so a 2 dB match of model and transistors at 1 kHz compares numerical
+       residue.
+     - HD3 checked at 0 dBFS near 6.7 kHz at reltol 1e-6 on a fixed step, repeated 20 dB
+       lower.
+     - Not built yet: the check comes with the model bench.

@@ -14,24 +14,35 @@ sendal-taps is a semi-digital FIR reconstruction DAC for the audio output of a h
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the CI run of `signoff run signoff/sendal_taps.toml` in a fresh clone. Each cell is the worst value at that corner, over both ranges, the three loop levels or the mismatch samples where the row has them.
+Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit 7103b02), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
 
-| Row | Bench | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| function_typ / function | transfer | at most 3 % | 0.122 % | 0.140 % | 0.126 % |
-| power (tt only) | power | at most 1.0 mW | 0.731 mW |  |  |
-| offset, 10 samples | offset | at most 10 mV | 2.24 mV | 2.27 mV | 2.21 mV |
-| steps, 10 samples | steps | at most 1 % | 0.48 % | 0.48 % | 0.48 % |
-| gain, both ranges | levels | at most 3 % | 0.252 % | 0.620 % | 0.200 % |
-| inl, both ranges | inl | at most 0.02 % | 0.00021 % | 0.00027 % | 0.00005 % |
-| pm, three levels, both ranges | loop | at least 60 deg | 79.2 deg | 83.8 deg | 74.0 deg |
-| pm_cm, three levels, both ranges | loop | at least 60 deg | 66.3 deg | 70.2 deg | 62.6 deg |
-| startup | startup | at most 50 us | 5.2 us | 6.2 us | 4.0 us |
-| noise, 85 C | noise | at most 10 uV | 5.98 uV | 6.04 uV | 5.91 uV |
+- extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
+- array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`.
 
-The transfer bench also printed 0 bit errors at stage 32 at every corner, and a 1010 against 1100 difference of 0.02 uV at tt, 0.04 uV at ss_cold and 0.01 uV at ff_hot (both unjudged). With the idle stream at tt the shift register takes 0.107 mW of the 0.729 mW (range A) and 0.731 mW (range B). At ff_hot in range A the low-frequency loop gain is 82.3 dB at all-zeros and all-ones, and the high output's NMOS keeps 36.3 uA at all-ones.
+| Row | Bench | Netlist | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| function_typ | transfer | extracted array | at most 3 % | 0.128 % |  |  |
+| function | transfer | extracted array | at most 3 % | 0.128 % | 0.148 % | 0.130 % |
+| power (tt only) | power | extracted array | at most 1.0 mW | 0.757 mW |  |  |
+| offset, 10 samples | offset | extracted array | at most 10 mV | 2.54 mV | 2.55 mV | 2.53 mV |
+| steps, 10 samples | steps | extracted array | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
+| element_steps, 10 samples | elements | array alone | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
+| gain, both ranges | levels | extracted array | at most 3 % | 0.247 % | 0.611 % | 0.196 % |
+| inl, both ranges | inl | extracted array | at most 0.02 % | 0.0022 % | 0.0027 % | 0.0016 % |
+| pm, three levels, both ranges | loop | extracted array | at least 60 deg | 77.4 deg | 82.1 deg | 72.2 deg |
+| pm_cm, three levels, both ranges | loop | extracted array | at least 60 deg | 75.5 deg | 78.1 deg | 72.3 deg |
+| startup | startup | extracted array | at most 50 us | 5.98 us | 6.65 us | 5.48 us |
+| noise, 85 C | noise | extracted array | at most 10 uV | 5.98 uV | 6.04 uV | 5.91 uV |
 
-The rows sndr, model_track, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`, with the model, sendal_taps_ctrl, the drawn array and three planted faults. The steps and offset rows are judged here on the schematic array, while the specification asks for the extracted array, which comes with the layout.
+The edge run of the transfer bench printed a data-direction skew of -0.18 ps at tt, +0.25 ps at ss_cold and -0.17 ps at ff_hot (unjudged), with no bit error at stage 32 or in the edge run at any corner. With the idle stream at tt the shift register takes 0.112 mW and VREF 0.081 mW of the 0.757 mW in each range. Both planted faults were caught: one Rf unit left out fails the gain row, and one array unit shorted fails LVS.
+
+The rows sndr, model_track, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`, with the model, sendal_taps_ctrl and two planted faults.
+
+## Layout
+
+![element array](doc/sendal_taps_array.png)
+
+The element array and its 64 drivers are drawn by `layout/sendal_taps_array.py` (plain klayout.db rectangles on the kit's layers) into `build/layout/sendal_taps_array.gds`. The array is 149 um by 412 um. Each element is two columns of 30 units, at equal distances either side of the centre line, so all 64 elements share one centroid. A tap's n and p columns stand side by side, two dummy columns stand at each end and a dummy unit caps every column. The halves of each element are joined over the top on met2, SUMP and SUMN run along the bottom above the driver row, the drivers' PMOS share one n-well on VREF, and four MIM capacitors of 50 um by 50 um decouple VREF over the array. `signoff/sendal_taps_array.toml` holds it to zero DRC errors in KLayout's deck and in Magic's full rules, to an LVS match with `circuits/sendal_taps_array.spice`, and to the element_steps row on its extraction.
 
 ## Ports
 
@@ -54,7 +65,9 @@ The control logic (EN and RANGE synchronisers, mute multiplexer) is not built ye
 |---|---|
 | circuits/sendal_taps_ff.spice | static transmission-gate master-slave flop built as two identical halves on one pair of local clocks, D to Q and DB to QB |
 | circuits/sendal_taps_shift.spice | 32 flops, DIN inverter, clock buffer; the clock line enters at stage 32 |
-| circuits/sendal_taps_array.spice | 64 VREF drivers and 64 elements of 60 unit resistors, dummies, VREF decoupling (written by circuits/make_array.py) |
+| circuits/sendal_taps_array.spice | 64 VREF drivers and 64 elements of 60 unit resistors, dummies, VREF decoupling, as drawn (written by circuits/make_array.py) |
+| layout/sendal_taps_array.py | the drawn array, written as GDS under build/layout with its picture in doc/ |
+| layout/ground_coupling.py | the array's extraction for the core and whole-chain benches, coupling capacitors split to VSS |
 | circuits/sendal_taps_ota.spice | LVT input pair, folded cascode, class-AB output with floating control, Miller compensation, resistive CMFB, VREF/2 divider |
 | circuits/sendal_taps_feedback.spice | Rf of 6 kOhm plus 2 kOhm per side from the element's unit, range switch, Cf of 60 pF (written by circuits/make_feedback.py) |
 | circuits/sendal_taps_bias.spice | cascode NMOS mirror from IBIAS, PMOS cascode mirrors, EN gating |
@@ -62,22 +75,38 @@ The control logic (EN and RANGE synchronisers, mute multiplexer) is not built ye
 
 ## Tools
 
-The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of `signoff/sendal_taps.toml` at the corners of the specification table and judges each figure. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends with `SIGNOFF OPEN`.
+The project needs ngspice 45, Magic, Netgen and KLayout with the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, matplotlib, pytest and klayout come from PyPI into `build/venv`), and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of the configurations in `signoff/` at the corners of the specification table and judges each figure: `signoff/sendal_taps.toml` (kind models) for the whole IP and `signoff/sendal_taps_array.toml` (kind analog) for the drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends with `SIGNOFF OPEN`.
 
 ## Commands
 
-Both commands set up the Python environment in `build/venv` on a fresh machine.
+Every command sets up the Python environment in `build/venv` on a fresh machine.
 
-- `make run` runs the main job: the whole chain at typical, printing the gain error, the bit errors at stage 32 and the 1010 against 1100 difference.
-- `make test` passes the tests: pytest on the measurement code, then `signoff run signoff/sendal_taps.toml`. This is the command that `.ci/run` calls.
+- `make run` runs the main job: the whole chain at typical, printing the gain error, the bit errors at stage 32 and the edge run's skew.
+- `make test` passes the tests: pytest on the measurement code, then the layout, its extraction and `signoff run` on each configuration in `signoff/`. This is the command that `.ci/run` calls.
+- `make layout` draws the array, and `make extract` extracts it and writes the netlist that the core and whole-chain benches simulate.
+- `make crossings` runs the loop, levels, startup, noise and edge benches at the crossings of `benches/crossings.toml`, outside sign-off (results in doc/design_notes.rst).
 
-`make cases` writes the generated inputs again (streams, tap drives, array and feedback netlists), and `make time-chain` times one 2 us whole-chain transient.
+`make cases` writes the generated inputs again (streams, tap drives, array and feedback netlists), and `make time-chain` times one 2 us whole-chain transient on the schematic.
 
-## Run time
+## CI time
 
-One 2 us whole-chain transient at tt, reltol 1e-4, idle stream, with KLU and a 1 ns step limit (`make time-chain`, schematic) took 459 s of CPU. Other simulations were running on the machine at the time. A Sparse-solver run of the same length with a 1010 stream took 395 s. At that rate the 20 us of whole-chain transient per corner that the plan allowed for would take over an hour, so the transfer bench runs five whole-chain transients of 48 clocks in parallel, each with the shift register preset to the 32 bits before it (doc/design_notes.rst).
+`.ci/run` prints the wall, user and system time of `make test` and, from `benches/run_times.py`, the minutes of every bench, read from the file times of its run folders (each run is one single-threaded ngspice process, or a command bench that runs its decks one after another). The figures of the run named under Results, on this machine's 8 cores:
 
-One whole CI run on 8 cores (`.ci/run` in a fresh clone, ending in SIGNOFF OPEN with every failed row on the pending list) took 5418 s, about 90 minutes, against the 30 minutes that the plan aimed at. The five whole-chain transients of the transfer bench took 22 to 25 minutes of CPU each, and each mismatch sample of the steps bench 5 to 8 minutes.
+| Bench | Runs | Minutes |
+|---|---|---|
+| transfer (2 whole-chain decks and the edge run per corner) | 3 | 39.5 |
+| power | 2 | 10.3 |
+| steps | 30 | 144.8 |
+| offset | 30 | 46.3 |
+| inl | 6 | 46.0 |
+| loop | 6 | 25.7 |
+| levels, noise, startup | 12 | 10.9 |
+| gain fault (levels at every corner, both ranges) | 6 | 3.2 |
+| elements | 30 | 13.7 |
+| extraction, DRC, LVS and the layout fault | | 0.7 |
+| all runs | 135 | 341.5 |
+
+`make test` took 2,661 s of wall time (44 minutes) and 20,118 s of CPU, user plus system (335 minutes). Both miss the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes of simulation, and at 335 CPU-minutes a 2-core machine would need about 170 minutes, past CI's 120-minute stop. No full run on 2 cores was made. Steps alone takes 145 minutes: each of its 990 operating points (33 levels, 10 samples, 3 corners) needs about 1,300 Newton iterations, because the analog core's operating point fails direct Newton from ngspice's starting guess and falls back to gmin stepping (doc/design_notes.rst). Offset and inl run above their shares of 20 minutes for the same reason and because of the extracted array. Mending the OTA's convergence is the next step for the budget.
 
 ## Documents
 
