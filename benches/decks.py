@@ -1,6 +1,7 @@
 """Runs the decks that a command testbench writes, one ngspice process after another."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -13,6 +14,69 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior
 def header():
     """The corner's models and the cells, as signoff hands them to a command testbench."""
     return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+
+
+def supplies(range_b):
+    """The core's supplies and pins, as the deck benches of the core write them."""
+    return f"""{header()}.param range_b={range_b}
+
+* SUPPLIES AND PINS
+vdd vdd 0 {{vdd}}
+vref vref_src 0 {{vref}}
+ven en 0 {{vdd}}
+vrange range 0 {{vdd*range_b}}
+"""
+
+
+# STARTING GUESS
+# From ngspice's own starting guess, Newton's method on the core fails and every operating
+# point goes through dynamic gmin stepping, 1,000 to 1,350 iterations at 4 to 7 ms each with
+# the extracted array. From nodesets on the amplifier's nets it converges in about 12, at
+# every level of the array. The guess solves the amplifier alone, with the array replaced by
+# its Thevenin equivalent at mid-scale: on each side 16 elements of 480 kOhm to VREF and 16
+# to ground, 30 kOhm each way. Internal chains of the resistor dividers, the kit's device
+# nodes and every net that a source drives are left to Newton.
+GUESS_OHMS = "30k"
+AMPLIFIER_NETS = ("sump", "sumn", "outp", "outn", "vbp", "vbpc", "vbn", "vbnc", "ibias")
+AMPLIFIER_BLOCKS = ("xota.", "xfeedback.", "xbias.")
+
+
+def guess_deck(range_b):
+    return f"""starting guess: amplifier with the array's Thevenin equivalent at mid-scale
+{supplies(range_b)}
+.include {ROOT / 'benches' / 'amplifier.inc'}
+rguess_sump_high sump vref {GUESS_OHMS}
+rguess_sump_low sump 0 {GUESS_OHMS}
+rguess_sumn_high sumn vref {GUESS_OHMS}
+rguess_sumn_low sumn 0 {GUESS_OHMS}
+
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def nodesets(folder, range_b, prefix=""):
+    """.nodeset lines for the amplifier's nets, from the guess solved in folder.
+
+    prefix is the instance path of the top level (xdut.) in the whole-chain decks, where
+    outp, outn and ibias are the deck's own nets.
+    """
+    folder = Path(folder)
+    run(folder, {"guess": guess_deck(range_b)})
+    text = (folder / "guess.log").read_text(errors="replace")
+    found = []
+    for name, value in re.findall(r"(?m)^([a-z][\w.]*) = (\S+)$", text):
+        block_net = name.startswith(AMPLIFIER_BLOCKS) and name.count(".") == 1
+        if not (name in AMPLIFIER_NETS or block_net) or re.search(r"_\d\d$", name):
+            continue
+        path = name if name in ("outp", "outn", "ibias") else prefix + name
+        found.append(f"v({path})={float(value):.6g}")
+    if len(found) < 40:
+        raise RuntimeError(f"the starting guess printed {len(found)} amplifier nets; see {folder / 'guess.log'}")
+    return "".join(".nodeset " + " ".join(found[i:i + 6]) + "\n" for i in range(0, len(found), 6))
 
 
 def run(folder, decks):

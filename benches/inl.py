@@ -20,49 +20,36 @@ WINDOW = (STOP - 24 * PERIOD, STOP)
 PATTERNS = ["1000", "1100", "1110"]
 
 
-def supplies(range_b, ones=0):
-    return f"""{decks.header()}.param range_b={range_b} ones={ones}
-
-* SUPPLIES AND PINS
-vdd vdd 0 {{vdd}}
-vref vref_src 0 {{vref}}
-ven en 0 {{vdd}}
-vrange range 0 {{vdd*range_b}}
-
-.include {decks.ROOT / 'benches' / 'core.inc'}
-"""
+# At most 2 ns a step between the taps' edges; the offset bench's mean moved by 0.03 uV
+# against 0.5 ns steps.
+STEP = "2n"
 
 
-def static_deck(range_b):
-    taps = " ".join(str(tap) for tap in range(1, TAPS + 1))
+def static_deck(range_b, nodesets):
     return f"""inl all-zeros and all-ones
-{supplies(range_b)}.include {decks.ROOT / 'tests' / 'cases' / 'taps_static.inc'}
-
+{decks.supplies(range_b)}
+.include {decks.ROOT / 'benches' / 'core.inc'}
+.include {decks.ROOT / 'tests' / 'cases' / 'taps_swept.inc'}
+{nodesets}
 .control
-op
-let vzero = v(outp) - v(outn)
-print vzero
-foreach tap {taps}
-  alter rh$tap = 1k
-  alter rl$tap = 1e12
-  alter rhb$tap = 1e12
-  alter rlb$tap = 1k
-end
-op
-let vone = v(outp) - v(outn)
-print vone
+save v(outp) v(outn)
+dc vlevel 0 {TAPS} {TAPS}
+let level = v(outp) - v(outn)
+wrdata static.txt level
 .endc
 .end
 """
 
 
-def pattern_deck(name, range_b):
+def pattern_deck(name, range_b, nodesets):
     return f"""inl {name}
-{supplies(range_b)}.include {decks.ROOT / 'tests' / 'cases' / f'taps_{name}.inc'}
-
+{decks.supplies(range_b)}
+.include {decks.ROOT / 'benches' / 'core.inc'}
+.include {decks.ROOT / 'tests' / 'cases' / f'taps_{name}.inc'}
+{nodesets}
 .control
 save v(outp) v(outn)
-tran 1n {STOP:.6e}
+tran {STEP} {STOP:.6e}
 let vdiff = v(outp) - v(outn)
 wrdata {name}.txt vdiff
 .endc
@@ -73,14 +60,18 @@ wrdata {name}.txt vdiff
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     range_b = int(round(float(os.environ["SIGNOFF_RANGE_B"])))
-    decks.run(folder, {"static": static_deck(range_b)} | {name: pattern_deck(name, range_b) for name in PATTERNS})
+    nodesets = decks.nodesets(folder, range_b)
+    decks.run(folder, {"static": static_deck(range_b, nodesets)}
+              | {name: pattern_deck(name, range_b, nodesets) for name in PATTERNS})
 
-    static = (folder / "static.log").read_text()
-    outputs = {"zeros": spicedata.printed_value(static, "vzero")}
+    ones, static = spicedata.read_table(folder / "static.txt", 2)
+    if not np.array_equal(ones, [0, TAPS]):
+        raise ValueError(f"expected the levels 0 and {TAPS}, found {ones}")
+    outputs = {"zeros": static[0]}
     for name in PATTERNS:
         time, vdiff = spicedata.read_table(folder / f"{name}.txt", 2)
         outputs[name] = measure.window_mean(time, vdiff, *WINDOW)
-    outputs["ones"] = spicedata.printed_value(static, "vone")
+    outputs["ones"] = static[1]
     for name, value in outputs.items():
         print(f"level_{name}_v = {value:.8f}")
     print(f"inl_pct = {measure.inl_pct(np.array(list(outputs.values()))):.6g}")

@@ -35,6 +35,24 @@ def static_drive():
     return lines
 
 
+def swept_drive():
+    """Thermometer pattern set by the source vlevel: taps 1 to k are high at level k.
+
+    One dc sweep of vlevel then steps through the levels as a single analysis, each point
+    starting from the last; every separate op costs ngspice a tear-down and set-up of the
+    whole netlist. The deck sets vlevel's value or sweeps it.
+    """
+    lines = header() + ["vlevel level 0 dc 0"]
+    for tap in range(1, TAPS + 1):
+        lines += [
+            f"bh{tap} sd{tap} 0 v = v(level) > {tap - 0.5} ? {{vdd}} : 0",
+            f"rh{tap} sd{tap} d{tap} {SOURCE_OHMS}",
+            f"bhb{tap} sdb{tap} 0 v = v(level) > {tap - 0.5} ? 0 : {{vdd}}",
+            f"rhb{tap} sdb{tap} db{tap} {SOURCE_OHMS}",
+        ]
+    return lines
+
+
 def pulse(first, period_bits, start, length):
     """A square wave that starts at level first and leaves it for length clocks from clock start."""
     levels = ("0", "{vdd}") if first == 0 else ("{vdd}", "0")
@@ -63,6 +81,7 @@ def periodic_drive(pattern):
 def main():
     CASES.mkdir(parents=True, exist_ok=True)
     (CASES / "taps_static.inc").write_text("\n".join(static_drive()) + "\n")
+    (CASES / "taps_swept.inc").write_text("\n".join(swept_drive()) + "\n")
     for name, pattern in PATTERNS.items():
         (CASES / f"taps_{name}.inc").write_text("\n".join(periodic_drive(pattern)) + "\n")
 

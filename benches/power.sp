@@ -29,7 +29,7 @@ xshift din clk
 
 .control
 save i(vdd) i(vddshift) i(vref) v(vdd) v(vdd_shift) v(vref_src)
-tran 1n 740n
+tran 2n 740n
 let pvdd = -i(vdd) * v(vdd)
 let pshift = -i(vddshift) * v(vdd_shift)
 let pref = -i(vref) * v(vref_src)

@@ -14,14 +14,13 @@ import numpy as np
 import decks
 
 sys.path.insert(0, str(decks.ROOT / "python"))
-from sendal import PERIOD, TAPS, measure, spicedata, streams  # noqa: E402
+from sendal import FULL_SCALE, PERIOD, TAPS, measure, spicedata, streams  # noqa: E402
 
 CASES = decks.ROOT / "tests" / "cases"
 CIRCUITS = decks.ROOT / "circuits"
 CLOCKS = streams.CHAIN_CLOCKS
 STOP = (CLOCKS + 0.5) * PERIOD
 LEVEL_WINDOW = (4 * PERIOD, CLOCKS * PERIOD)
-FULL_SCALE = {0: 1.28, 1: 0.32}
 POLE_HZ = {0: 331e3, 1: 1.33e6}
 
 EDGE_TAP = 16
@@ -57,7 +56,11 @@ cloadn outn 0 20p
 """
 
 
-def deck(name, history, range_b):
+# At most 2 ns a step: the level means and the sampled bits need no finer grid.
+STEP = "2n"
+
+
+def deck(name, history, range_b, nodesets):
     return f"""transfer {name}
 {decks.header()}.include {CIRCUITS / 'sendal_taps_shift.spice'}
 .include {CIRCUITS / 'sendal_taps.spice'}
@@ -67,9 +70,10 @@ def deck(name, history, range_b):
 
 {chain(name)}
 {streams.preset_switches(history, "xdut.xshift.x{}")}
+{nodesets}
 .control
 save v(outp) v(outn) v(xdut.q1) v(xdut.q32)
-tran 1n {STOP:.6e}
+tran {STEP} {STOP:.6e}
 let vdiff = v(outp) - v(outn)
 let q1 = v(xdut.q1)
 let q32 = v(xdut.q32)
@@ -182,7 +186,8 @@ def edge(folder):
 def transfer(folder):
     range_b = int(round(float(os.environ.get("SIGNOFF_RANGE_B", "0"))))
     runs = streams.chain_runs()
-    decks.run(folder, {name: deck(name, history, range_b) for name, _, history, _ in runs})
+    nodesets = decks.nodesets(folder, range_b, prefix="xdut.")
+    decks.run(folder, {name: deck(name, history, range_b, nodesets) for name, _, history, _ in runs})
 
     measured, ideal, errors, errors_stage1 = [], [], 0, 0
     vdd = float(os.environ["SIGNOFF_VDD"])

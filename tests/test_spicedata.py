@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from sendal.spicedata import printed_value, read_figures, read_table, read_vectors
+from sendal.spicedata import read_figures, read_table, read_vectors
 
 
 def test_table_columns(tmp_path):
@@ -89,16 +89,3 @@ v(out) = 1.2
 def test_garbled_figures_fail(text):
     with pytest.raises(ValueError):
         read_figures(text)
-
-
-def test_printed_value():
-    log = "Doing analysis at TEMP = 27.000000\nvzero = -6.392204248e-01\nop2.vone = 6.3922042483e-01\n"
-    assert printed_value(log, "vzero") == -0.6392204248
-    assert printed_value(log, "vone") == 0.63922042483
-
-
-@pytest.mark.parametrize("log", ["", "vzero = -0.6\nvzero = -0.6\n", "vzero = nan\n", "vzero = low\n",
-                                 "xvzero = 0.1\n", "vzero = 0.1 V\n"])
-def test_printed_value_garbled(log):
-    with pytest.raises(ValueError):
-        printed_value(log, "vzero")

@@ -95,17 +95,3 @@ def read_figures(text):
             raise ValueError(f"line {number}: {name} given twice")
         figures[name] = value
     return figures
-
-
-def printed_value(text, name):
-    """The one value that an ngspice log prints as `name = number`, plot prefix allowed."""
-    found = re.findall(rf"(?m)^\s*(?:\w+\.)?{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise ValueError(f"{name} is printed {len(found)} times, expected once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ValueError(f"{name} = {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is {found[0]}")
-    return value
