@@ -76,6 +76,12 @@ def nodesets(folder, range_b, prefix=""):
         found.append(f"v({path})={float(value):.6g}")
     if len(found) < 40:
         raise RuntimeError(f"the starting guess printed {len(found)} amplifier nets; see {folder / 'guess.log'}")
+    # The guess must sit in the working state, both outputs near VREF/2, or its nodesets
+    # would lead every later solve into a false one.
+    outputs = [float(value) for name, value in re.findall(r"(?m)^(outp|outn) = (\S+)$", text)]
+    vref = float(os.environ["SIGNOFF_VREF"])
+    if len(outputs) != 2 or max(abs(value - vref / 2) for value in outputs) > 0.1:
+        raise RuntimeError(f"the starting guess has outputs {outputs}, not near VREF/2; see {folder / 'guess.log'}")
     return "".join(".nodeset " + " ".join(found[i:i + 6]) + "\n" for i in range(0, len(found), 6))
 
 

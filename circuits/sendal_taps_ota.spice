@@ -300,8 +300,8 @@ xbreaker_n_1 breaker dump VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.
 xbreaker_n_2 breaker dump VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xbreaker_fixed breaker VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 4 uA threshold
 xbreaker_diode breaker breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA in the latched state
-xinject_p fold_p breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six times the diode, 24 uA in the latched state, more than the sink
-xinject_n fold_n breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches inject_p
+xinject_p fold_p breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ twelve times the diode, 48 uA in the latched state, twice the 24 uA sink
+xinject_n fold_n breaker VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches inject_p
 xoff_breaker breaker EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, clamps only while disabled
 
 .ends sendal_taps_ota

@@ -84,6 +84,20 @@ Latch breaker too weak after the CMFB change
    from outputs forced to 1.7 V returns to 0.600 V at eight corners, both ranges and
    three levels (scratch).
 
+False state at cold slow corners under mismatch
+   The first CI run with the starting guess of the testbenches failed steps at ss_cold,
+   sample 7, with 1,190 %: the guess itself had settled with both outputs at 1.60 V and
+   the summing nodes at 1.23 V, and levels 4 to 27 of the sweep followed it. 24 uA of
+   injection only equals the 24 uA sinks, so with mismatch the folding nodes stayed low.
+   A scratch scan of the guess (the amplifier with the array's Thevenin equivalent) over
+   the 3 corners and 8 crossings, nominal and 10 samples, both ranges, found the false
+   state in 18 of 242 runs from ngspice's own guess (ss_cold, ss_cold_hv, sf_cold,
+   ss_passive_low) and in 16 of 242 from a nodeset at the false state. The inject devices
+   are now twice as wide again, 48 uA when latched, twice the sink: the same scan found it
+   in none of the 242 runs, from either start. At tt the offset bench moved by under
+   0.1 uV, and at ss_cold pm and pm_cm moved by 0.1 degree. Every bench that takes the
+   guess now fails if its outputs are more than 0.1 V from VREF/2.
+
 Loop gain at fs_hot below the plan's 80 dB
    The differential loop gain at fs_hot is 73.4 dB in range A and 76.0 dB in range B
    (loop bench, extracted array), the same before and after the CMFB change. The LVT
@@ -201,23 +215,48 @@ Skew lost in numerical scatter
    of the same data agree within 0.2 ps, and each 1100 window runs to the next
    transition, because the extracted tails still hold 0.55 % of the step after 36.6 ns.
 
-Operating points that need gmin stepping
-   Every operating point of the analog core fails direct Newton from ngspice's starting
-   guess and needs dynamic gmin stepping, 1,100 to 1,350 iterations at tt, with the array
+Operating points that needed gmin stepping
+   Every operating point of the analog core failed direct Newton from ngspice's starting
+   guess and needed dynamic gmin stepping, 1,100 to 1,350 iterations at tt, with the array
    or with two plain 15 kOhm resistors in its place. From the default guess Newton is
    drawn toward the state with both outputs low, where the class-AB gates and the folding
-   nodes leave the rails. From a ``.nodeset`` of every node at the solution it converges
-   in 7 iterations, and still in 7 to 9 with every node moved by up to 30 mV, so the
-   operating point itself is well conditioned. A DC sweep does not continue from the last
-   point here either: ``dc`` steps of 1 mV or less need gmin stepping at every point.
-   Lengths moved off the model's bin edges, the disable clamps removed, ideal sources for
-   the class-AB bias or the floating pair, ``rshunt``, ``gmin``, ``gminfactor``,
-   ``itl1=3000``, source stepping and ``.nodeset`` of the outputs, folding nodes or tail
-   at rounded values did not help. A nodeset of the whole core from the all-zeros
-   solution did not carry to the other 32 levels of the steps bench (29,396 iterations for
-   them). This is not fixed yet, and it sets the CPU of the steps bench: 33 operating
-   points of about 1,300 iterations for every mismatch sample. Alter in place of reset
-   removed the 33 re-parses of the core, and KLU cuts each factorisation.
+   nodes leave the rails. From a ``.nodeset`` of every node at the solution it converged
+   in 7 iterations, and in 8 or 9 with the input moved by up to 0.4 V, so the operating
+   point itself is well conditioned. Lengths moved off the model's bin edges, the disable
+   clamps removed, ideal sources for the class-AB bias or the floating pair, ``rshunt``,
+   ``gmin``, ``gminfactor``, ``itl1=3000``, source stepping and ``.nodeset`` of the
+   outputs, folding nodes or tail at rounded values did not help. A nodeset of the whole
+   core from the all-zeros solution had not carried to the other 32 levels of the steps
+   bench (29,396 iterations for them), because it also held every driver output and
+   array node at its all-zeros value. Steps took 145 CPU-minutes in CI, 33 operating
+   points of about 1,300 iterations for each of its 30 runs.
+
+   Fix: every bench of the core first solves a starting guess, the amplifier alone with
+   the array replaced by its Thevenin equivalent at mid-scale (30 kOhm to VREF and 30 kOhm
+   to ground on each summing node, 16 elements of 480 kOhm each way), in about a second
+   (``benches/decks.py``). Its 53 or so amplifier nets become ``.nodeset`` lines of the
+   real deck; the resistor chains inside the dividers, the kit's device nodes, the array
+   and every net that a source drives are left to Newton. From there every level of the
+   array converges in about 12 iterations, at tt, ss_cold and ff_hot and in both ranges.
+   The first cut carried all 745 nets of the guess, including the kit's internal body
+   nodes, and the matrix load took 120 ms an iteration against 16 ms with the 53 nets and
+   about 4 ms without nodesets: the cost of a held iteration grows with the number of
+   nodeset nodes.
+
+One analysis for the 33 levels
+   With the nodesets the 33 separate operating points of the steps bench still took
+   26 s of a 36 s run at tt: after the first, every ``op`` cost about 0.6 s before its
+   first iteration. ngspice sets the circuit up again for each analysis, and a profile of
+   eleven operating points showed a third of the time in one loop that walks its list of
+   nodes, which is long with the extracted array's 10,352 equations. The thermometer
+   levels now come from one source: in ``tests/cases/taps_swept.inc`` tap k's inputs are
+   driven high through 1 kOhm once ``vlevel`` passes k - 1/2, so one
+   ``dc vlevel 0 32 1`` steps through all 33 levels as one analysis, 12 iterations a
+   point. The steps run took 14 s and its levels agree with the 33 operating points to
+   10 digits at tt, sample 1.
+   The levels, elements and inl static decks use the same source, and the loop bench
+   alters its value between its ac runs. Without the nodesets, every point of such a
+   sweep went through gmin stepping again (42,781 iterations for the 33 levels).
 
 The inl window kept at 1.6 us
    A 20-clock inl run read 0.0078 % at tt in range A against 0.0022 % for the 1.6 us run,
