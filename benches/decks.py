@@ -3,11 +3,17 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+from sendal import TAPS, spicedata  # noqa: E402
+
 # Ten digits as signoff's own runs print them; ngspice's default of six would round the
-# printed static levels of inl to 1 uV.
+# static levels to 1 uV.
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -83,6 +89,35 @@ def nodesets(folder, range_b, prefix=""):
     if len(outputs) != 2 or max(abs(value - vref / 2) for value in outputs) > 0.1:
         raise RuntimeError(f"the starting guess has outputs {outputs}, not near VREF/2; see {folder / 'guess.log'}")
     return "".join(".nodeset " + " ".join(found[i:i + 6]) + "\n" for i in range(0, len(found), 6))
+
+
+def sweep_deck(title, range_b, nodesets, step, mismatch=False):
+    """The analog core through the thermometer levels 0, step, ... TAPS as one dc sweep of
+    the level source, writing the differential output to levels.txt."""
+    return f"""{title}
+{supplies(range_b)}{".param MC_MM_SWITCH=1" if mismatch else ""}
+.include {ROOT / 'benches' / 'core.inc'}
+.include {ROOT / 'tests' / 'cases' / 'taps_swept.inc'}
+{nodesets}
+* KLU takes the extracted array's operating points about a third faster than Sparse.
+.option klu
+
+.control
+save v(outp) v(outn)
+dc vlevel 0 {TAPS} {step}
+let level = v(outp) - v(outn)
+wrdata levels.txt level
+.endc
+.end
+"""
+
+
+def sweep_levels(folder, step):
+    """The differential outputs that a sweep deck wrote, checked against its levels."""
+    ones, outputs = spicedata.read_table(Path(folder) / "levels.txt", 2)
+    if not np.array_equal(ones, np.arange(0, TAPS + 1, step)):
+        raise ValueError(f"expected the levels 0 to {TAPS} in steps of {step}, found {ones}")
+    return outputs
 
 
 def run(folder, decks):

@@ -25,22 +25,6 @@ PATTERNS = ["1000", "1100", "1110"]
 STEP = "2n"
 
 
-def static_deck(range_b, nodesets):
-    return f"""inl all-zeros and all-ones
-{decks.supplies(range_b)}
-.include {decks.ROOT / 'benches' / 'core.inc'}
-.include {decks.ROOT / 'tests' / 'cases' / 'taps_swept.inc'}
-{nodesets}
-.control
-save v(outp) v(outn)
-dc vlevel 0 {TAPS} {TAPS}
-let level = v(outp) - v(outn)
-wrdata static.txt level
-.endc
-.end
-"""
-
-
 def pattern_deck(name, range_b, nodesets):
     return f"""inl {name}
 {decks.supplies(range_b)}
@@ -61,12 +45,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     range_b = int(round(float(os.environ["SIGNOFF_RANGE_B"])))
     nodesets = decks.nodesets(folder, range_b)
-    decks.run(folder, {"static": static_deck(range_b, nodesets)}
-              | {name: pattern_deck(name, range_b, nodesets) for name in PATTERNS})
+    static_deck = decks.sweep_deck("inl all-zeros and all-ones", range_b, nodesets, TAPS)
+    decks.run(folder, {"static": static_deck} | {name: pattern_deck(name, range_b, nodesets) for name in PATTERNS})
 
-    ones, static = spicedata.read_table(folder / "static.txt", 2)
-    if not np.array_equal(ones, [0, TAPS]):
-        raise ValueError(f"expected the levels 0 and {TAPS}, found {ones}")
+    static = decks.sweep_levels(folder, TAPS)
     outputs = {"zeros": static[0]}
     for name in PATTERNS:
         time, vdiff = spicedata.read_table(folder / f"{name}.txt", 2)

@@ -99,8 +99,9 @@ False state at cold slow corners under mismatch
    guess now fails if its outputs are more than 0.1 V from VREF/2.
 
 Loop gain at fs_hot below the plan's 80 dB
-   The differential loop gain at fs_hot is 73.4 dB in range A and 76.0 dB in range B
-   (loop bench, extracted array), the same before and after the CMFB change. The LVT
+   The differential loop gain at fs_hot is 73.4 dB in range A and 75.9 dB in range B
+   (loop bench, extracted array, ``make crossings`` on commit 917f305), the same within
+   0.1 dB before and after the CMFB and latch-breaker changes. The LVT
    output PMOS needs only 0.28 V of VSG at 60 uA there, while the PMOS source above the
    class-AB control keeps its 0.19 V, so its cascode is left with 0.10 V and runs in
    triode. It cannot be mended at either end within this stage: at ss_cold the floating
@@ -305,25 +306,28 @@ Crossings
    (ff_hot_lv), the sf and fs models cold at 1.62 V and hot at 1.98 V, and the passives
    against the transistors (high resistors and capacitors at ff, 85 C and 1.98 V; low ones
    at ss, -20 C and 1.62 V). Every figure below is the worst over both ranges and, for
-   the loop, the three judged levels, on the extracted array with the OTA of this
-   landing. No block stopped working and no row was missed at a crossing, so no crossing
-   became a row of its own.
+   the loop, its three levels (0, 16 and 32 taps high), on the extracted array with the
+   OTA as it now stands (inject devices of 48 um). The rows tt, ss_cold and ff_hot come
+   from the CI run of commit 917f305, the crossings from ``make crossings`` on the same
+   commit; the loop gain is the lowest differential one at 10 Hz, and the output floor the
+   lowest current of the four output devices at all-ones. No block stopped working and
+   no row was missed at a crossing, so no crossing became a row of its own.
 
    =================  ======  ======  =========  =========  =======  =======  =======
    Corner             pm_cm   pm      loop gain  out floor  gain     startup  noise
                       (deg)   (deg)   (dB)       (uA)       (%)      (us)     (uV)
    =================  ======  ======  =========  =========  =======  =======  =======
-   tt                 75.5    77.4    94.0       38.6       0.247    5.98     5.98
-   ss_cold            78.1    82.1    94.7       39.1       0.611    6.65     6.04
-   ff_hot             72.3    72.2    82.3       36.3       0.196    5.48     5.91
-   ss_cold_hv         79.0    84.4    95.7       46.7       0.135    6.59     6.03
-   ff_hot_lv          71.6    70.6    80.6       33.1       0.523    5.46     5.93
-   sf_cold            75.5    77.8    93.9       37.3       0.359    6.34     5.93
-   sf_hot             75.0    77.3    92.1       41.8       0.167    6.07     5.92
-   fs_cold            75.7    77.0    93.8       35.1       0.655    5.89     6.06
-   fs_hot             75.7    76.5    73.4       38.1       0.172    6.65     6.05
-   ff_passive_high    77.7    80.8    82.5       36.9       0.147    6.39     6.15
-   ss_passive_low     72.7    73.0    94.4       38.4       0.813    5.90     5.81
+   tt                 75.5    77.3    94.0       38.6       0.247    5.98     5.98
+   ss_cold            78.0    82.0    94.7       39.1       0.611    6.66     6.04
+   ff_hot             72.2    72.2    82.2       36.3       0.196    5.42     5.92
+   ss_cold_hv         79.0    84.3    95.7       46.7       0.135    6.60     6.03
+   ff_hot_lv          71.4    70.6    80.6       33.2       0.522    5.39     5.93
+   sf_cold            75.5    77.7    93.9       37.3       0.359    6.34     5.93
+   sf_hot             75.0    77.2    92.1       41.8       0.167    6.06     5.92
+   fs_cold            75.7    76.9    93.8       35.1       0.655    5.89     6.09
+   fs_hot             75.5    76.6    73.3       38.1       0.170    6.36     6.08
+   ff_passive_high    77.6    80.7    82.4       36.9       0.147    6.29     6.16
+   ss_passive_low     72.6    72.9    94.4       38.4       0.813    5.91     5.81
    =================  ======  ======  =========  =========  =======  =======  =======
 
    Before the CMFB change the worst common-mode margin was 60.6 degrees (ss_passive_low,
@@ -335,19 +339,18 @@ Crossings
    =================  ======  ======  ======  ======  ============
    Corner             skew    1010    1100    spread  common delay
    =================  ======  ======  ======  ======  ============
-   tt                 -0.18   -0.25   -0.11   0.19    9.44 ns
-   ss_cold            +0.25   -0.57   +1.06   2.08    10.73 ns
-   ff_hot             -0.17   -0.15   -0.19   0.47    8.23 ns
-   ss_cold_hv         -0.30   -0.55   -0.05   0.86    10.57 ns
-   ff_hot_lv          -0.05   -0.12   +0.03   0.04    8.31 ns
-   sf_cold            -0.17   -0.27   -0.07   0.15    9.36 ns
-   sf_hot             -0.27   -0.43   -0.10   0.21    9.66 ns
-   fs_cold            -0.10   +0.16   -0.36   0.41    9.35 ns
-   fs_hot             -0.21   -0.30   -0.12   0.84    9.69 ns
-   ff_passive_high    -0.69   -0.95   -0.42   1.87    11.53 ns
-   ss_passive_low     -0.01   -0.30   +0.27   1.58    7.73 ns
+   tt                 -0.18   -0.24   -0.11   0.19    9.36 ns
+   ss_cold            +0.24   -0.56   +1.05   2.08    10.59 ns
+   ff_hot             -0.17   -0.15   -0.19   0.46    8.19 ns
+   ss_cold_hv         -0.30   -0.55   -0.05   0.86    10.43 ns
+   ff_hot_lv          -0.05   -0.12   +0.03   0.04    8.27 ns
+   sf_cold            -0.17   -0.27   -0.07   0.15    9.29 ns
+   sf_hot             -0.26   -0.43   -0.10   0.21    9.57 ns
+   fs_cold            -0.10   +0.15   -0.36   0.41    9.27 ns
+   fs_hot             -0.21   -0.30   -0.12   0.84    9.59 ns
+   ff_passive_high    -0.69   -0.95   -0.42   1.87    11.31 ns
+   ss_passive_low     -0.01   -0.29   +0.27   1.58    7.71 ns
    =================  ======  ======  ======  ======  ============
 
-   The edge figures were taken with the OTA before its CMFB change, which the edge run
-   does not contain (its summing nodes are held by bench sources). Inl at the crossings,
-   offset at the crossings and power after the change were not run outside CI.
+   The common delay is the mean of the 1010 and 1100 stretches' printed delays. Inl,
+   offset and power were not run at the crossings.

@@ -35,9 +35,9 @@ Review of the plan
      - With only the NMOS loads cascoded, the first stage has the LVT pair's self-gain of 36
        to 48 dB, and the five-level INL reaches 0.023 to 0.046 % at ff_hot in range A.
      - Folded-cascode first stage of 60 dB or more, loop gain above 80 dB at the five levels.
-     - The loop bench prints the low-frequency loop gain at the five levels
-       (``loop_gain_dm_N_db``, N taps high). The inl bench runs at every corner in both
-       ranges.
+     - The loop bench prints the low-frequency loop gain at 0, 16 and 32 taps high
+       (``loop_gain_dm_N_db``); it dropped the levels 8 and 24 for the CI budget. The inl
+       bench runs at every corner in both ranges.
    * - R3
      - high
      - Unequal Q and QB loads and drivers placed apart give a data-direction skew of 10 to
@@ -163,18 +163,19 @@ Review of the second and third steps
      - A budget of 180 CPU-minutes for all simulation, decks one at a time inside a
        command bench, ``alter`` instead of ``reset``, whole-chain decks of about 24 clocks
        from a preset, and the one-tap edge run in place of the 1010 and 1100 decks.
-     - Built. The README's CI time table gives the minutes of every bench from the last
-       full CI run. That run took 44 minutes of wall time on 8 cores and 335 CPU-minutes,
-       so the budget is not met yet: steps alone took 145 CPU-minutes, because every
-       operating point of the analog core needs gmin stepping (design notes).
+     - Built and met. The README's CI time table gives the minutes of every bench from
+       the last full CI run (commit 917f305): 17 minutes of wall time on 8 cores and
+       125 CPU-minutes. Every bench of the core starts from nodesets of a solved guess,
+       since from ngspice's own guess each operating point needed gmin stepping, and the
+       array's levels are one dc sweep of a level source (design notes).
    * - F1
      - high
      - Two or three 48-clock decks per corner and a model fault that reruns the whole model
        bench at three corners put the budget at 237 to 261 CPU-minutes.
      - Two DC decks of about 24 clocks, a lean model bench, faults budgeted at 35
        CPU-minutes, 180 in all.
-     - The transfer bench runs two 24-clock decks per corner and the edge run, 39.5 CPU-minutes at three corners
-       in the last CI run against a share of 30.
+     - The transfer bench runs two 24-clock decks per corner and the edge run, 29.5
+       CPU-minutes at three corners in the last CI run against a share of 30.
        The model bench and its fault are not built yet.
    * - F2
      - high

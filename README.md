@@ -14,7 +14,7 @@ sendal-taps is a semi-digital FIR reconstruction DAC for the audio output of a h
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit 7103b02), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
+Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit 917f305), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
 
 - extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
 - array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`.
@@ -23,18 +23,18 @@ Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit 7
 |---|---|---|---|---|---|---|
 | function_typ | transfer | extracted array | at most 3 % | 0.128 % |  |  |
 | function | transfer | extracted array | at most 3 % | 0.128 % | 0.148 % | 0.130 % |
-| power (tt only) | power | extracted array | at most 1.0 mW | 0.757 mW |  |  |
+| power (tt only) | power | extracted array | at most 1.0 mW | 0.756 mW |  |  |
 | offset, 10 samples | offset | extracted array | at most 10 mV | 2.54 mV | 2.55 mV | 2.53 mV |
 | steps, 10 samples | steps | extracted array | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
 | element_steps, 10 samples | elements | array alone | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
 | gain, both ranges | levels | extracted array | at most 3 % | 0.247 % | 0.611 % | 0.196 % |
 | inl, both ranges | inl | extracted array | at most 0.02 % | 0.0022 % | 0.0027 % | 0.0016 % |
-| pm, three levels, both ranges | loop | extracted array | at least 60 deg | 77.4 deg | 82.1 deg | 72.2 deg |
-| pm_cm, three levels, both ranges | loop | extracted array | at least 60 deg | 75.5 deg | 78.1 deg | 72.3 deg |
-| startup | startup | extracted array | at most 50 us | 5.98 us | 6.65 us | 5.48 us |
-| noise, 85 C | noise | extracted array | at most 10 uV | 5.98 uV | 6.04 uV | 5.91 uV |
+| pm, three levels, both ranges | loop | extracted array | at least 60 deg | 77.3 deg | 82.0 deg | 72.2 deg |
+| pm_cm, three levels, both ranges | loop | extracted array | at least 60 deg | 75.5 deg | 78.0 deg | 72.2 deg |
+| startup | startup | extracted array | at most 50 us | 5.98 us | 6.66 us | 5.42 us |
+| noise, 85 C | noise | extracted array | at most 10 uV | 5.98 uV | 6.04 uV | 5.92 uV |
 
-The edge run of the transfer bench printed a data-direction skew of -0.18 ps at tt, +0.25 ps at ss_cold and -0.17 ps at ff_hot (unjudged), with no bit error at stage 32 or in the edge run at any corner. With the idle stream at tt the shift register takes 0.112 mW and VREF 0.081 mW of the 0.757 mW in each range. Both planted faults were caught: one Rf unit left out fails the gain row, and one array unit shorted fails LVS.
+The edge run of the transfer bench printed a data-direction skew of -0.18 ps at tt, +0.25 ps at ss_cold and -0.17 ps at ff_hot (unjudged), with no bit error at stage 32 or in the edge run at any corner. With the idle stream at tt the shift register takes 0.111 mW and VREF 0.081 mW of the 0.756 mW in each range. Both planted faults were caught: one Rf unit left out fails the gain row, and one array unit shorted fails LVS.
 
 The rows sndr, model_track, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`, with the model, sendal_taps_ctrl and two planted faults.
 
@@ -94,19 +94,21 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (2 whole-chain decks and the edge run per corner) | 3 | 39.5 |
-| power | 2 | 10.3 |
-| steps | 30 | 144.8 |
-| offset | 30 | 46.3 |
-| inl | 6 | 46.0 |
-| loop | 6 | 25.7 |
-| levels, noise, startup | 12 | 10.9 |
-| gain fault (levels at every corner, both ranges) | 6 | 3.2 |
-| elements | 30 | 13.7 |
-| extraction, DRC, LVS and the layout fault | | 0.7 |
-| all runs | 135 | 341.5 |
+| transfer (2 whole-chain decks and the edge run per corner) | 3 | 29.5 |
+| power | 2 | 7.5 |
+| steps | 30 | 13.2 |
+| offset | 30 | 22.4 |
+| inl | 6 | 30.8 |
+| loop | 6 | 5.3 |
+| levels, noise, startup | 12 | 8.1 |
+| gain fault (levels at every corner, both ranges) | 6 | 1.1 |
+| elements | 30 | 6.2 |
+| netlists, set-up of the fault runs, extraction, DRC, LVS and the layout fault | | 2.1 |
+| all runs | 135 | 125.3 |
 
-`make test` took 2,661 s of wall time (44 minutes) and 20,118 s of CPU, user plus system (335 minutes). Both miss the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes of simulation, and at 335 CPU-minutes a 2-core machine would need about 170 minutes, past CI's 120-minute stop. No full run on 2 cores was made. Steps alone takes 145 minutes: each of its 990 operating points (33 levels, 10 samples, 3 corners) needs about 1,300 Newton iterations, because the analog core's operating point fails direct Newton from ngspice's starting guess and falls back to gmin stepping (doc/design_notes.rst). Offset and inl run above their shares of 20 minutes for the same reason and because of the extracted array. Mending the OTA's convergence is the next step for the budget.
+`make test` took 1,038 s of wall time (17 minutes) and 7,491 s of CPU, user plus system (125 minutes), against the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. Against the plan's shares, steps (10), offset (20) and inl (20) are over, by 3, 2 and 11 minutes; transfer, power and the rest are under, and the whole run is 55 CPU-minutes inside the total.
+
+What keeps it there (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; whole-chain and pattern transients step at most 2 ns between edges (the edge run keeps 0.5 ns); command benches run their decks one at a time, and no ngspice process passed 1.3 GB.
 
 ## Documents
 
