@@ -29,6 +29,7 @@ xshift din clk
 
 .control
 save i(vdd) i(vddshift) i(vref) v(vdd) v(vdd_shift) v(vref_src)
+* At most 2 ns a step between edges: at tt the mean power moved by 0.02 % against 1 ns.
 tran 2n 740n
 let pvdd = -i(vdd) * v(vdd)
 let pshift = -i(vddshift) * v(vdd_shift)

@@ -239,6 +239,10 @@ Operating points that needed gmin stepping
    real deck; the resistor chains inside the dividers, the kit's device nodes, the array
    and every net that a source drives are left to Newton. From there every level of the
    array converges in about 12 iterations, at tt, ss_cold and ff_hot and in both ranges.
+   The whole-chain decks of the transfer bench take the same nodesets under the path
+   xdut., but their operating point still goes through gmin stepping, about 13 s of a
+   deck at tt: the shift register's latches start from ngspice's guess. The power bench
+   is a plain deck and starts without nodesets.
    The first cut carried all 745 nets of the guess, including the kit's internal body
    nodes, and the matrix load took 120 ms an iteration against 16 ms with the 53 nets and
    about 4 ms without nodesets: the cost of a held iteration grows with the number of
