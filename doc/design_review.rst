@@ -168,6 +168,7 @@ Review of the second and third steps
        125 CPU-minutes. Every bench of the core starts from nodesets of a solved guess,
        since from ngspice's own guess each operating point needed gmin stepping, and the
        array's levels are one dc sweep of a level source (design notes).
+       The same commit on 2 cores (taskset) took 39 minutes and 77 CPU-minutes.
    * - F1
      - high
      - Two or three 48-clock decks per corner and a model fault that reruns the whole model

@@ -108,6 +108,8 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 `make test` took 1,038 s of wall time (17 minutes) and 7,491 s of CPU, user plus system (125 minutes), against the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. Against the plan's shares, steps (10), offset (20) and inl (20) are over, by 3, 2 and 11 minutes; transfer, power and the rest are under, and the whole run is 55 CPU-minutes inside the total.
 
+On 2 cores (`taskset -c 0,1 bash .ci/run` in a fresh clone of the same commit, with CI=true and an empty HOME), `make test` took 2,362 s of wall time (39 minutes) and 4,637 s of CPU, user plus system (77 minutes), inside CI's 120-minute stop; the bench minutes summed to 77.7, with inl 17.9, transfer 20.4, offset 11.7 and steps 7.4. Each run took less CPU with two at a time than with eight: 77 against 125 CPU-minutes in all.
+
 What keeps it there (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; whole-chain and pattern transients step at most 2 ns between edges (the edge run keeps 0.5 ns); command benches run their decks one at a time, and no ngspice process passed 1.3 GB.
 
 ## Documents
