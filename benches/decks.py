@@ -22,6 +22,15 @@ def header():
     return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
 
 
+def range_b(default=None):
+    """The row's range from signoff, 0 for range A and 1 for range B; default only where a
+    bench may run without the range set."""
+    value = os.environ.get("SIGNOFF_RANGE_B", default)
+    if value is None:
+        raise KeyError("SIGNOFF_RANGE_B is not set")
+    return int(round(float(value)))
+
+
 def supplies(range_b):
     """The core's supplies and pins, as the deck benches of the core write them."""
     return f"""{header()}.param range_b={range_b}
@@ -113,7 +122,8 @@ wrdata levels.txt level
 
 
 def sweep_levels(folder, step):
-    """The differential outputs that a sweep deck wrote, checked against its levels."""
+    """The values that a sweep wrote to levels.txt in folder, one a level, checked against
+    the levels 0, step, ... TAPS."""
     ones, outputs = spicedata.read_table(Path(folder) / "levels.txt", 2)
     if not np.array_equal(ones, np.arange(0, TAPS + 1, step)):
         raise ValueError(f"expected the levels 0 to {TAPS} in steps of {step}, found {ones}")

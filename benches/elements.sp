@@ -26,6 +26,6 @@ xarray
 save i(vsump) i(vsumn)
 dc vlevel 0 32 1
 let level = i(vsump) - i(vsumn)
-wrdata elements_levels.txt level
+wrdata levels.txt level
 .endc
 .end

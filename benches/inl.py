@@ -43,7 +43,7 @@ wrdata {name}.txt vdiff
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    range_b = int(round(float(os.environ["SIGNOFF_RANGE_B"])))
+    range_b = decks.range_b()
     nodesets = decks.nodesets(folder, range_b)
     static_deck = decks.sweep_deck("inl all-zeros and all-ones", range_b, nodesets, TAPS)
     decks.run(folder, {"static": static_deck} | {name: pattern_deck(name, range_b, nodesets) for name in PATTERNS})

@@ -13,7 +13,7 @@ from sendal import FULL_SCALE, TAPS, measure  # noqa: E402
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    range_b = int(round(float(os.environ["SIGNOFF_RANGE_B"])))
+    range_b = decks.range_b()
     nodesets = decks.nodesets(folder, range_b)
     title = "levels: analog core at all-zeros and all-ones"
     decks.run(folder, {"levels": decks.sweep_deck(title, range_b, nodesets, TAPS)})

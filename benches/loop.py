@@ -69,7 +69,7 @@ def probe_run(path, common):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    range_b = int(round(float(os.environ["SIGNOFF_RANGE_B"])))
+    range_b = decks.range_b()
     decks.run(folder, {"loop": loop_deck(range_b, decks.nodesets(folder, range_b))})
     for common, mode in ((0, "dm"), (1, "cm")):
         for ones in LEVELS:

@@ -38,9 +38,9 @@ def static_drive():
 def swept_drive():
     """Thermometer pattern set by the source vlevel: taps 1 to k are high at level k.
 
-    One dc sweep of vlevel then steps through the levels as a single analysis, each point
-    starting from the last; every separate op costs ngspice a tear-down and set-up of the
-    whole netlist. The deck sets vlevel's value or sweeps it.
+    One dc sweep of vlevel then steps through the levels as a single analysis, where each
+    separate op would cost ngspice a fresh set-up of the whole netlist. The deck sets
+    vlevel's value or sweeps it.
     """
     lines = header() + ["vlevel level 0 dc 0"]
     for tap in range(1, TAPS + 1):

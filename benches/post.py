@@ -8,7 +8,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
-from sendal import PERIOD, TAPS, measure, spicedata  # noqa: E402
+from sendal import PERIOD, measure, spicedata  # noqa: E402
+
+import decks  # noqa: E402
 
 
 def folder():
@@ -22,10 +24,7 @@ def say(name, value):
 
 
 def elements():
-    ones, outputs = spicedata.read_table(folder() / "elements_levels.txt", 2)
-    if not np.array_equal(ones, np.arange(TAPS + 1)):
-        raise ValueError(f"expected the levels 0 to {TAPS}, found {ones}")
-    say("step_error_pct", measure.step_error_pct(outputs))
+    say("step_error_pct", measure.step_error_pct(decks.sweep_levels(folder(), 1)))
 
 
 def noise():

@@ -184,7 +184,7 @@ def edge(folder):
 
 
 def transfer(folder):
-    range_b = int(round(float(os.environ.get("SIGNOFF_RANGE_B", "0"))))
+    range_b = decks.range_b(default="0")
     runs = streams.chain_runs()
     nodesets = decks.nodesets(folder, range_b, prefix="xdut.")
     decks.run(folder, {name: deck(name, history, range_b, nodesets) for name, _, history, _ in runs})
