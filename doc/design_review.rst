@@ -164,20 +164,21 @@ Review of the second and third steps
        command bench, ``alter`` instead of ``reset``, whole-chain decks of about 24 clocks
        from a preset, and the one-tap edge run in place of the 1010 and 1100 decks.
      - Built and met. The README's CI time table gives the minutes of every bench from
-       the last full CI run (commit 622ee8f): 15 minutes of wall time on 8 cores and
-       106 CPU-minutes. Every bench of the core starts from nodesets of a solved guess,
+       the last full CI run (commit bf1938e): 19 minutes of wall time on 8 cores and
+       139 CPU-minutes. Every bench of the core starts from nodesets of a solved guess,
        since from ngspice's own guess each operating point needed gmin stepping, and the
        array's levels are one dc sweep of a level source (design notes).
-       Commit 917f305 took 17 minutes and 125 CPU-minutes on 8 cores, and 39 minutes and
-       77 CPU-minutes on 2 cores (taskset).
+       Commits 917f305 and 622ee8f took 125 and 106 CPU-minutes on 8 cores, and 917f305
+       took 39 minutes and 77 CPU-minutes on 2 cores (taskset).
    * - F1
      - high
      - Two or three 48-clock decks per corner and a model fault that reruns the whole model
        bench at three corners put the budget at 237 to 261 CPU-minutes.
      - Two DC decks of about 24 clocks, a lean model bench, faults budgeted at 35
        CPU-minutes, 180 in all.
-     - The transfer bench runs two 24-clock decks per corner and the edge run, 25.8
-       CPU-minutes at three corners in the last CI run against a share of 30.
+     - The transfer bench runs two 24-clock decks per corner and the edge run, 32.9
+       CPU-minutes at three corners in the last CI run against a share of 30 (25.8 and
+       29.5 in the two runs before it).
        The model bench and its fault are not built yet.
    * - F2
      - high

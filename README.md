@@ -14,7 +14,7 @@ sendal-taps is a semi-digital FIR reconstruction DAC for the audio output of a h
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit 622ee8f; the run of commit 917f305 before it, with the same circuits, gave the same figures), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
+Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit bf1938e; the runs of commits 917f305 and 622ee8f before it, with the same circuits, gave the same figures), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
 
 - extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
 - array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`.
@@ -94,21 +94,21 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (2 whole-chain decks and the edge run per corner) | 3 | 25.8 |
-| power | 2 | 6.4 |
-| steps | 30 | 9.3 |
-| offset | 30 | 19.0 |
-| inl | 6 | 26.4 |
-| loop | 6 | 4.8 |
-| levels, noise, startup | 12 | 6.3 |
-| gain fault (levels at every corner, both ranges) | 6 | 1.3 |
-| elements | 30 | 5.8 |
-| netlists, set-up of the fault runs, extraction, DRC, LVS and the layout fault | | 1.0 |
-| all runs | 135 | 106.1 |
+| transfer (2 whole-chain decks and the edge run per corner) | 3 | 32.9 |
+| power | 2 | 8.0 |
+| steps | 30 | 14.1 |
+| offset | 30 | 25.8 |
+| inl | 6 | 35.1 |
+| loop | 6 | 6.1 |
+| levels, noise, startup | 12 | 8.9 |
+| gain fault (levels at every corner, both ranges) | 6 | 1.0 |
+| elements | 30 | 6.6 |
+| netlists, set-up of the fault runs, extraction, DRC, LVS and the layout fault | | 1.2 |
+| all runs | 135 | 139.7 |
 
-`make test` took 883 s of wall time (15 minutes) and 6,343 s of CPU, user plus system (106 minutes), against the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. Against the plan's shares, inl (20) is over by 6 minutes; steps, offset, transfer, power and the rest are under, and the whole run is 74 CPU-minutes inside the total.
+`make test` took 1,144 s of wall time (19 minutes) and 8,352 s of CPU, user plus system (139 minutes), against the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. The same simulations varied from run to run on this machine: commit 917f305 took 125 CPU-minutes and commit 622ee8f 106, with the same benches but for the shared sweep deck. In this run inl (share 20), offset (20), steps (10) and transfer (30) are over their shares of the plan, by 15, 6, 4 and 3 minutes, and the whole run is 41 CPU-minutes inside the total.
 
-On 2 cores (`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 917f305, whose benches differ from 622ee8f only in sharing one sweep deck, which gave the levels and inl static decks KLU, and in a comment, with CI=true and an empty HOME), `make test` took 2,362 s of wall time (39 minutes) and 4,637 s of CPU, user plus system (77 minutes), inside CI's 120-minute stop; the bench minutes summed to 77.7, with inl 17.9, transfer 20.4, offset 11.7 and steps 7.4. Each run took less CPU with two at a time than with eight: 77 against 125 CPU-minutes in all for that commit on 8 cores.
+On 2 cores (`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 917f305, whose benches differ from bf1938e only in sharing one sweep deck, which gave the levels and inl static decks KLU, in two helpers and in a comment, with CI=true and an empty HOME), `make test` took 2,362 s of wall time (39 minutes) and 4,637 s of CPU, user plus system (77 minutes), inside CI's 120-minute stop; the bench minutes summed to 77.7, with inl 17.9, transfer 20.4, offset 11.7 and steps 7.4. Each run took less CPU with two at a time than with eight: 77 against 125 CPU-minutes in all for that commit on 8 cores.
 
 What keeps it there (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; whole-chain and pattern transients step at most 2 ns between edges (the edge run keeps 0.5 ns); command benches run their decks one at a time, and no ngspice process passed 1.3 GB.
 
