@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup cases layout extract run test pytest signoff crossings time-chain clean
+.PHONY: setup cases layout extract run test pytest signoff crossings time-chain range-toggle sndr-sweep datasheet clean
 
 # SET-UP
 $(VENV)/done: pyproject.toml
@@ -20,6 +20,7 @@ cases: setup
 	$(PYTHON) benches/make_taps.py
 	$(PYTHON) circuits/make_array.py
 	$(PYTHON) circuits/make_feedback.py
+	$(PYTHON) flow/make_ctrl.py --play tests/cases/ctrl_play.inc
 
 # LAYOUT
 # The element array's GDS under build/layout and its picture in doc/
@@ -45,6 +46,20 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ff_passive_high,
 
 crossings: setup extract
 	signoff sim benches/crossings.toml loop levels startup noise edge --corner $(CROSSINGS)
+
+# The whole chain with RANGE raised at a -3 dBFS peak, about 170 clocks at tt
+range-toggle: setup extract
+	signoff sim benches/outside.toml range_toggle --corner tt
+
+# The model's SNDR from -80 to 0 dBFS, with the parameters of the model bench at the
+# corner given (default ss_cold), from CI's run folders
+SWEEP_CORNER ?= ss_cold
+sndr-sweep: setup
+	$(PYTHON) benches/sndr_sweep.py build/signoff/sendal_taps/spec/model/$(SWEEP_CORNER)
+
+# The datasheet's plots, from CI's run folders
+datasheet: setup
+	$(PYTHON) doc/plots.py build/signoff/sendal_taps
 
 # TESTS
 pytest: setup

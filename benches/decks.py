@@ -17,9 +17,25 @@ from sendal import TAPS, spicedata  # noqa: E402
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def header():
-    """The corner's models and the cells, as signoff hands them to a command testbench."""
-    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+def header(folder=None, seed=None):
+    """The corner's models and the cells, as signoff hands them to a command testbench.
+
+    With a seed, a copy of the corner's header in folder switches mismatch on and draws it
+    from that seed. ngspice keeps the first seed option that it reads, so the copy replaces
+    signoff's own rather than adding one after it.
+    """
+    models = os.environ["SIGNOFF_HEADER"]
+    if seed is not None:
+        text = Path(models).read_text()
+        text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=\S+$", ".param MC_MM_SWITCH=1", text)
+        text, seeded = re.subn(r"(?mi)^(\.option.*\bseed=)\S+", rf"\g<1>{int(seed)}", text)
+        if switched != 1:
+            raise ValueError(f"{models} sets MC_MM_SWITCH {switched} times, not once")
+        if not seeded:
+            text += f".option seed={int(seed)}\n"
+        models = Path(folder) / f"header_seed_{int(seed)}.spice"
+        models.write_text(text)
+    return f".include {models}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
 
 
 def range_b(default=None):

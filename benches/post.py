@@ -43,7 +43,10 @@ def startup():
 
 
 def power():
-    time, supply, _, shift, _, reference = spicedata.read_table(folder() / "power_wave.txt", 6)
+    time, supply, _, shift, _, reference, _, bias_en = spicedata.read_table(folder() / "power_wave.txt", 8)
+    # With the bias off the core draws almost nothing and would pass falsely.
+    if np.min(bias_en) < 0.5 * float(os.environ["SIGNOFF_VDD"]):
+        raise ValueError("the control logic's bias enable fell during the power run")
     # The register starts from its preset, so two clocks are enough to settle.
     start, stop = 2 * PERIOD, 18 * PERIOD
     core, shift_share, vref_share = (measure.window_mean(time, power, start, stop) for power in (supply, shift, reference))

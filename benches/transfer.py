@@ -1,8 +1,10 @@
-"""Whole chain at one corner, then the edge run of one tap.
+"""Whole chain at one corner, the edge run of one tap, and the model on the same streams.
 
 Two short whole-chain runs, one after the other, each with the shift register preset to
 the 32 bits before it, give the gain against the ideal FIR and pole. The edge run gives
-the data-direction skew at the elements. `transfer.py edge` runs the edge run alone.
+the data-direction skew at the elements. The real-number model then runs both streams with
+its parameters from this bench's own core deck and edge run, and track_pct compares the
+clock-period means. `transfer.py edge` runs the edge run alone.
 """
 
 import os
@@ -12,9 +14,11 @@ from pathlib import Path
 import numpy as np
 
 import decks
+import one_tap
+import parameters
 
 sys.path.insert(0, str(decks.ROOT / "python"))
-from sendal import FULL_SCALE, PERIOD, TAPS, measure, spicedata, streams  # noqa: E402
+from sendal import FULL_SCALE, PERIOD, TAPS, ctrl, measure, model, spicedata, streams  # noqa: E402
 
 CASES = decks.ROOT / "tests" / "cases"
 CIRCUITS = decks.ROOT / "circuits"
@@ -64,20 +68,24 @@ def deck(name, history, range_b, nodesets):
     return f"""transfer {name}
 {decks.header()}.include {CIRCUITS / 'sendal_taps_shift.spice'}
 .include {CIRCUITS / 'sendal_taps.spice'}
+.include {CIRCUITS / 'sendal_taps_ctrl.spice'}
 .include {CASES / f'chain_{name}.spice'}
 .option klu
 .param range_b={range_b} period={{1/24.576e6}}
 
 {chain(name)}
 {streams.preset_switches(history, "xdut.xshift.x{}")}
+* The control logic starts in play, as if its start count had ended.
+{ctrl.preset_play("xdut.xctrl", range_b)}
 {nodesets}
 .control
-save v(outp) v(outn) v(xdut.q1) v(xdut.q32)
+save v(outp) v(outn) v(xdut.q1) v(xdut.q32) v(xdut.bias_en)
 tran {STEP} {STOP:.6e}
 let vdiff = v(outp) - v(outn)
 let q1 = v(xdut.q1)
 let q32 = v(xdut.q32)
-wrdata {name}.txt vdiff q1 q32
+let bias_en = v(xdut.bias_en)
+wrdata {name}.txt vdiff q1 q32 bias_en
 .endc
 .end
 """
@@ -85,17 +93,12 @@ wrdata {name}.txt vdiff q1 q32
 
 # EDGE RUN
 
-def edge_deck(sequence, stop):
-    static = []
-    for tap in range(1, TAPS + 1):
-        if tap != EDGE_TAP:
-            high, low = ("vdd", "0") if tap % 2 else ("0", "vdd")
-            static += [f"rstatic{tap} d{tap} {high} 1k", f"rstaticb{tap} db{tap} {low} 1k"]
-    inputs = " ".join("q2" if tap == EDGE_TAP else f"d{tap}" for tap in range(1, TAPS + 1))
-    inputs_b = " ".join("qb2" if tap == EDGE_TAP else f"db{tap}" for tap in range(1, TAPS + 1))
+def edge_deck(sequence, stop, models, tap_file):
+    """The edge run's deck on models (decks.header), with tap_file holding the tap's own
+    part of the array (one_tap.py)."""
     history = np.concatenate(([1 - sequence[0]], sequence[:streams.EDGE_FLOPS]))
     return f"""edge run, tap {EDGE_TAP}
-{decks.header()}.include {CASES / 'edge.spice'}
+{models}.include {CASES / 'edge.spice'}
 .option klu
 .param period={{1/24.576e6}}
 
@@ -125,12 +128,13 @@ cwire_qb1 qb1 0 {EDGE_WIRE}
 cwire_q2 q2 0 {EDGE_WIRE}
 cwire_qb2 qb2 0 {EDGE_WIRE}
 
-* ARRAY
-* Every other tap is static, and the summing nodes are held at VREF/2.
-xarray {inputs} {inputs_b} sump sumn vref 0 sendal_taps_array
+* TAP {EDGE_TAP} OF THE ARRAY
+* With the summing nodes held at VREF/2, the other taps reach its element currents only
+* through capacitance to their static nets, which the cut keeps to ground.
+.include {tap_file}
+xtap q2 qb2 sump sumn vref 0 sendal_taps_tap
 vsump sump 0 {{vref/2}}
 vsumn sumn 0 {{vref/2}}
-{chr(10).join(static)}
 
 {streams.preset(history, "q{}", "qb{}", "x{}")}
 .control
@@ -148,20 +152,22 @@ wrdata edge.txt isump isumn q2
 """
 
 
-def edge(folder):
-    """Runs the edge run and prints its skew and bit errors."""
+def edge_skew(folder, tap_file, name="edge", sample=None):
+    """Runs one edge run in folder and returns its skew, mean delay and spread in ps, and
+    its bit errors, as a dict."""
     sequence, stretches = streams.edge_run()
     last = max(stop for _, stop in stretches.values()) - 1
     stop = (last + 1) * PERIOD - EDGE_LEAD + 0.02 * PERIOD
-    decks.run(folder, {"edge": edge_deck(sequence, stop)})
-    time, isump, _, isumn, _, q2 = spicedata.read_table(folder / "edge.txt", 6)
+    models = decks.header(folder, sample)
+    decks.run(folder, {name: edge_deck(sequence, stop, models, tap_file).replace("edge.txt", f"{name}.txt")})
+    time, isump, _, isumn, _, q2 = spicedata.read_table(folder / f"{name}.txt", 6)
 
     # Sign convention: delta_ps > 0 when the data's falling transitions reach the
     # elements later than its rising ones, summed over the Q and QB sides.
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deltas, spreads = {}, []
-    for name, period, _ in streams.EDGE_STRETCHES:
-        first, end = stretches[name]
+    figures, deltas, delays, spreads = {}, [], [], []
+    for stretch, period, _ in streams.EDGE_STRETCHES:
+        first, end = stretches[stretch]
         clocks = np.array([m for m in range(first, end) if sequence[m] != sequence[m - 1]])
         rising = sequence[clocks] == 1
         # Each window runs up to the next transition, so that the 1100 steps settle fully.
@@ -170,17 +176,28 @@ def edge(folder):
         delay_qb, step_qb = measure.step_delays(time, isump, clocks * PERIOD, EDGE_LEAD, length, EDGE_SPAN)
         # Q high pulls the element on SUMN low, and QB high the one on SUMP.
         if np.any((step_q < 0) != rising) or np.any((step_qb > 0) != rising):
-            raise RuntimeError(f"element currents of the {name} stretch step against the data")
-        deltas[name] = 1e12 * measure.data_skew(delay_q, delay_qb, rising)
+            raise RuntimeError(f"element currents of the {stretch} stretch step against the data")
         total = delay_q + delay_qb
+        deltas.append(1e12 * measure.data_skew(delay_q, delay_qb, rising))
+        delays.append(1e12 * np.mean(total) / 2)
         spreads.append(1e12 * max(np.ptp(total[rising]), np.ptp(total[~rising])))
-        print(f"delta_{name}_ps = {deltas[name]:.4g}")
-        print(f"delay_{name}_ps = {1e12 * np.mean(total) / 2:.4g}")
-    print(f"delta_ps = {np.mean(list(deltas.values())):.4g}")
-    print(f"edge_spread_ps = {max(spreads):.4g}")
-
+        figures[f"delta_{stretch}_ps"] = deltas[-1]
+        figures[f"delay_{stretch}_ps"] = delays[-1]
+    figures["delta_ps"] = float(np.mean(deltas))
+    figures["delay_ps"] = float(np.mean(delays))
+    figures["edge_spread_ps"] = max(spreads)
     sampled = measure.sample_levels(time, q2, vdd / 2, last)
-    print(f"edge_bit_errors = {measure.bit_errors(sampled, sequence, 0)}")
+    figures["edge_bit_errors"] = measure.bit_errors(sampled, sequence, 0)
+    return figures
+
+
+def edge(folder):
+    """Runs the edge run and prints its skew and bit errors."""
+    figures = edge_skew(folder, one_tap.write_tap(folder, EDGE_TAP))
+    for name, value in figures.items():
+        if name != "delay_ps":
+            print(f"{name} = {value:.4g}" if name != "edge_bit_errors" else f"{name} = {value}")
+    return figures
 
 
 def transfer(folder):
@@ -192,7 +209,9 @@ def transfer(folder):
     measured, ideal, errors, errors_stage1 = [], [], 0, 0
     vdd = float(os.environ["SIGNOFF_VDD"])
     for name, _, history, bits in runs:
-        time, vdiff, _, q1, _, q32 = spicedata.read_table(folder / f"{name}.txt", 6)
+        time, vdiff, _, q1, _, q32, _, bias_en = spicedata.read_table(folder / f"{name}.txt", 8)
+        if np.min(bias_en) < vdd / 2:
+            raise RuntimeError(f"{name}: the control logic's bias enable fell, so the run is not in play")
         whole = np.concatenate((history, bits))
         errors += measure.bit_errors(measure.sample_levels(time, q32, vdd / 2, CLOCKS), whole, 0)
         errors_stage1 += measure.bit_errors(measure.sample_levels(time, q1, vdd / 2, CLOCKS), whole[TAPS - 1:], 0)
@@ -204,15 +223,43 @@ def transfer(folder):
     print(f"gain_error_pct = {measure.level_gain_error_pct(measured, ideal):.5g}")
     print(f"bit_errors = {errors}")
     print(f"bit_errors_stage1 = {errors_stage1}")
+    # Stage 1 must follow DIN from the first clock, or the control logic was not in play.
+    if errors_stage1:
+        raise RuntimeError(f"stage 1 missed DIN on {errors_stage1} clocks")
+    return runs
+
+
+# MODEL AGAINST TRANSISTORS
+# Clock-period means of both over the level window, the model with its parameters from
+# this bench's own core deck and edge run, and quiet.
+
+def track(folder, runs, edge_figures):
+    nodesets = decks.nodesets(folder, 0)
+    decks.run(folder, {"core": parameters.core_deck(0, nodesets)})
+    core = parameters.core_fit(folder)
+    params = parameters.model_parameters(core, 1e-12 * edge_figures["delta_ps"], 1e-12 * edge_figures["delay_ps"])
+    model.write_params(folder / "sendal_taps_params.svh", params)
+
+    first, count = round(LEVEL_WINDOW[0] / PERIOD), round((LEVEL_WINDOW[1] - LEVEL_WINDOW[0]) / PERIOD)
+    modelled, simulated = [], []
+    for name, _, history, bits in runs:
+        time, vdiff, *_ = spicedata.read_table(folder / f"{name}.txt", 8)
+        # Clock n rises at n T and the model's period n follows it; the register holds
+        # the history until the first edge at T.
+        _, mean = model.run(folder / f"model_{name}", params, bits, history)
+        modelled.append(mean[first - 1:first - 1 + count])
+        simulated.append(measure.period_means(time, vdiff, first * PERIOD, PERIOD, count))
+    print(f"track_pct = {measure.track_pct(np.concatenate(modelled), np.concatenate(simulated), FULL_SCALE[0]):.4g}")
 
 
 def main():
     if sys.argv[1:] not in ([], ["edge"]):
         sys.exit("usage: transfer.py [edge]")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    if not sys.argv[1:]:
-        transfer(folder)
-    edge(folder)
+    runs = transfer(folder) if not sys.argv[1:] else None
+    figures = edge(folder)
+    if runs:
+        track(folder, runs, figures)
 
 
 if __name__ == "__main__":

@@ -4,10 +4,10 @@ import numpy as np
 import pytest
 
 from sendal import CLOCK_HZ, PERIOD, TAPS
-from sendal.measure import (bit_errors, data_skew, gain_db_at, gain_error_pct, ideal_output, inl_pct,
-                            integrated_noise_uv, level_gain_error_pct, loop_gain_tian, offset_mv,
-                            phase_margin, sample_levels, sndr_db, step_delays, step_error_pct, tap_levels,
-                            window_mean)
+from sendal.measure import (band_rms, bit_errors, data_skew, gain_db_at, gain_error_pct, hd3_dbc, hd3_floor_dbc,
+                            ideal_output, inl_pct, integrated_noise_uv, level_gain_error_pct, loop_gain_tian,
+                            offset_mv, oob_rejection_db, period_means, phase_margin, sample_levels, sndr_band,
+                            sndr_db, step_delays, step_error_pct, tap_levels, track_pct, window_mean)
 from sendal.streams import CASES, read_bits
 
 SPAN_A = 1.28
@@ -498,3 +498,221 @@ def test_sndr_of_tone_in_white_noise():
     assert sndr_db(x, CLOCK_HZ, tone_hz, band_hz) == pytest.approx(expected, abs=0.3)
     with pytest.raises(ValueError):
         sndr_db(x, CLOCK_HZ, tone_hz * 1.01, band_hz)
+
+
+RECORD = 2 ** 20
+BIN = CLOCK_HZ / RECORD
+
+
+def tone_in_noise(count, tone_bin, sigma, offset, seed=5):
+    n = np.arange(count)
+    return (np.sin(2 * math.pi * tone_bin * n / count) + offset
+            + np.random.default_rng(seed).normal(0, sigma, count))
+
+
+def test_sndr_band_with_dc():
+    # a DC 100 times the noise's RMS, as the edge term leaves it, does not count as noise
+    tone_bin, band_bin, sigma = 43, 853, 1e-4
+    x = tone_in_noise(RECORD, tone_bin, sigma, 0.01)
+    counted_bins = band_bin + 1 - 4 - 9
+    expected = 10 * math.log10(0.5 / (sigma ** 2 * counted_bins / (RECORD / 2)))
+    sndr, lower = sndr_band(x, CLOCK_HZ, tone_bin * BIN, 20e3)
+    assert sndr == pytest.approx(expected, abs=0.3)
+    assert lower == pytest.approx(93.75)
+    assert sndr_db(x, CLOCK_HZ, tone_bin * BIN, 20e3) == sndr
+    assert sndr_band(x - 0.01, CLOCK_HZ, tone_bin * BIN, 20e3)[0] == pytest.approx(sndr, abs=0.01)
+    assert sndr_band(x, CLOCK_HZ, tone_bin * BIN, 20e3, lobe_bins=6)[1] == pytest.approx(6 * BIN)
+
+
+@pytest.mark.parametrize("case", ["off bin", "lobe", "band", "nan", "short"])
+def test_sndr_band_garbled(case):
+    x = tone_in_noise(2 ** 14, 11, 1e-3, 0.0)
+    bin_width = CLOCK_HZ / x.size
+    tone_hz, band_hz, lobe_bins = 11 * bin_width, 200 * bin_width, 4
+    if case == "off bin":
+        tone_hz *= 1.01
+    elif case == "lobe":
+        lobe_bins = 2.5
+    elif case == "band":
+        band_hz = CLOCK_HZ
+    elif case == "nan":
+        x[7] = np.nan
+    elif case == "short":
+        x = x[:32]
+    with pytest.raises(ValueError):
+        sndr_band(x, CLOCK_HZ, tone_hz, band_hz, lobe_bins)
+
+
+def test_band_rms_of_noise_and_tone():
+    count = 2 ** 16
+    sigma = 2e-3
+    noise = np.random.default_rng(6).normal(0, sigma, count)
+    expected = sigma * math.sqrt((2e6 - 100e3) / (CLOCK_HZ / 2))
+    assert band_rms(noise, CLOCK_HZ, 100e3, 2e6) == pytest.approx(expected, rel=0.03)
+
+    n = np.arange(count)
+    sine = 0.3 * np.sin(2 * math.pi * 1000 * n / count) + 0.2
+    assert band_rms(sine, CLOCK_HZ, 200e3, 500e3) == pytest.approx(0.3 / math.sqrt(2), rel=1e-6)
+    assert band_rms(sine, CLOCK_HZ, 1e6, 2e6) < 1e-6
+
+
+@pytest.mark.parametrize("band", [(20e3, 10e3), (0.0, 13e6), (-1.0, 1e3), (100.0, 101.0)])
+def test_band_rms_garbled(band):
+    with pytest.raises(ValueError):
+        band_rms(np.random.default_rng(6).normal(0, 1, 2 ** 12), CLOCK_HZ, *band)
+
+
+# MODEL FIGURES
+
+def random_stream(count, seed=8):
+    return np.random.default_rng(seed).integers(0, 2, count).astype(np.uint8)
+
+
+def test_oob_of_the_stream_itself():
+    bits = random_stream(2 ** 16)
+    stream = (2.0 * bits - 1.0) * SPAN_A / 2
+    assert oob_rejection_db(stream, bits, SPAN_A, CLOCK_HZ) == pytest.approx(0.0, abs=1e-9)
+    assert oob_rejection_db(stream / 2, bits, SPAN_A, CLOCK_HZ) == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert oob_rejection_db(stream * 2, bits, SPAN_A, CLOCK_HZ) == pytest.approx(-20 * math.log10(2), abs=1e-9)
+    assert oob_rejection_db(stream * 4, bits, 4 * SPAN_A, CLOCK_HZ) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_oob_of_a_known_filter():
+    # y[n] = a y[n-1] + (1 - a) x[n] on white bits, against the mean of |H|^2 over the band
+    bits = random_stream(2 ** 18)
+    stream = (2.0 * bits - 1.0) * SPAN_A / 2
+    a = math.exp(-2 * math.pi * POLE_A / CLOCK_HZ)
+    output = np.empty(stream.size)
+    y = 0.0
+    for n, x in enumerate(stream.tolist()):
+        y = a * y + (1 - a) * x
+        output[n] = y
+    freq = np.linspace(100e3, 2e6, 20001)
+    gain = (1 - a) ** 2 / (1 - 2 * a * np.cos(2 * math.pi * freq / CLOCK_HZ) + a ** 2)
+    expected = -10 * math.log10(np.mean(gain))
+    assert oob_rejection_db(output, bits, SPAN_A, CLOCK_HZ) == pytest.approx(expected, abs=0.1)
+    assert oob_rejection_db(output, bits, SPAN_A, CLOCK_HZ, 1e6, 2e6) > expected + 3
+
+
+@pytest.mark.parametrize("case", ["bits", "length", "nan", "scale", "band", "silent"])
+def test_oob_garbled(case):
+    bits = random_stream(2 ** 12)
+    output = (2.0 * bits - 1.0) * 0.1
+    span, f_hi = SPAN_A, 2e6
+    if case == "bits":
+        bits = bits * 2
+    elif case == "length":
+        output = output[:-1]
+    elif case == "nan":
+        output[3] = np.nan
+    elif case == "scale":
+        span = 0.0
+    elif case == "band":
+        f_hi = 20e6
+    elif case == "silent":
+        output = np.zeros(bits.size)
+    with pytest.raises(ValueError):
+        oob_rejection_db(output, bits, span, CLOCK_HZ, 100e3, f_hi)
+
+
+def test_period_means_of_known_levels():
+    levels = np.array([0.1, -0.3, 0.25, 0.0, 0.6])
+    start = 0.5 * PERIOD
+    steps = start + np.arange(1, levels.size) * PERIOD
+    t = np.sort(np.concatenate((jagged_grid(6 * PERIOD, 3000, seed=4), steps - 1e-15, steps + 1e-15)))
+    index = np.clip(((t - start) // PERIOD).astype(int), 0, levels.size - 1)
+    v = levels[index]
+    found = period_means(t, v, start, PERIOD, levels.size)
+    assert np.allclose(found, levels, atol=1e-7, rtol=0)
+    assert np.allclose(period_means(t, v, start + PERIOD, PERIOD, 4), levels[1:], atol=1e-7, rtol=0)
+    assert np.allclose(period_means(t, v, start, 2 * PERIOD, 2), [-0.1, 0.125], atol=1e-7, rtol=0)
+
+
+@pytest.mark.parametrize("args", [(0.0, PERIOD, 7), (0.0, -PERIOD, 2), (0.0, PERIOD, 2.5), (0.0, PERIOD, 0),
+                                  (np.nan, PERIOD, 2)])
+def test_period_means_garbled(args):
+    t = np.linspace(0.0, 6 * PERIOD, 101)
+    with pytest.raises(ValueError):
+        period_means(t, np.ones(t.size), *args)
+
+
+def test_track_of_known_offsets():
+    transistor = np.linspace(-0.6, 0.6, 24)
+    assert track_pct(transistor + 1.28e-3, transistor, SPAN_A) == pytest.approx(0.1)
+    assert track_pct(transistor, transistor - 1.28e-3, SPAN_A) == pytest.approx(0.1)
+    errors = np.resize([3e-3, -1e-3], 24)
+    expected = 100 * math.sqrt(0.5 * (3e-3 ** 2 + 1e-3 ** 2)) / SPAN_A
+    assert track_pct(transistor + errors, transistor, SPAN_A) == pytest.approx(expected)
+    assert track_pct(transistor, transistor + errors, SPAN_A) == pytest.approx(expected)
+    assert track_pct(transistor + 1.28e-3, transistor, 0.32) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("args", [([0.1, 0.2], [0.1], 1.28), ([0.1, np.nan], [0.1, 0.2], 1.28),
+                                  ([0.1, 0.2], [0.1, 0.2], 0.0), ([], [], 1.28), ([0.1], [0.2], "x")])
+def test_track_garbled(args):
+    with pytest.raises(ValueError):
+        track_pct(*args)
+
+
+def test_hd3_of_a_known_cubic():
+    count = 4096
+    periods = 3
+    phase = 2 * math.pi * periods * np.arange(count) / count
+    for a in (1e-3, -2e-2):
+        x = np.sin(phase) + a * np.sin(phase) ** 3
+        expected = 20 * math.log10(abs(a / 4) / abs(1 + 3 * a / 4))
+        assert hd3_dbc(x, periods) == pytest.approx(expected, abs=1e-9)
+        # a second harmonic and a DC do not count
+        assert hd3_dbc(x + 0.1 * np.cos(2 * phase) + 0.5, periods) == pytest.approx(expected, abs=1e-9)
+    assert hd3_dbc(2 * np.sin(phase) + 1e-3 * np.sin(3 * phase), periods) == pytest.approx(
+        20 * math.log10(0.5e-3), abs=1e-9)
+
+
+@pytest.mark.parametrize("case", ["periods", "fraction", "nyquist", "nan", "silent"])
+def test_hd3_garbled(case):
+    count, periods = 4096, 3
+    x = np.sin(2 * math.pi * periods * np.arange(count) / count) + 1e-3
+    x[5] += 1e-4
+    if case == "periods":
+        periods = 0
+    elif case == "fraction":
+        periods = 2.5
+    elif case == "nyquist":
+        periods = count // 6 + 1
+    elif case == "nan":
+        x[9] = np.nan
+    elif case == "silent":
+        x = np.zeros(count)
+    with pytest.raises(ValueError):
+        hd3_dbc(x, periods)
+
+
+def test_hd3_floor_from_a_repeat():
+    count, periods = 4096, 1
+    phase = 2 * math.pi * periods * np.arange(count) / count
+    cubic = 1e-4
+
+    def record(amplitude, floor):
+        y = amplitude * np.sin(phase)
+        return y + cubic * y ** 3 + floor * np.cos(3 * phase)
+
+    # a clean cubic drops by 40 dB and puts the floor 60 dB under its own HD3
+    full = hd3_dbc(record(1.0, 0.0), periods)
+    low = hd3_dbc(record(0.1, 0.0), periods)
+    floor, drop = hd3_floor_dbc(full, low)
+    assert drop == pytest.approx(40.0, abs=0.01)
+    assert floor == pytest.approx(full - 60.0, abs=0.01)
+
+    # a fixed harmonic of 1e-6 swamps the repeat, whose floor then reads 120 dB under the tone
+    full = hd3_dbc(record(1.0, 1e-6), periods)
+    low = hd3_dbc(record(0.1, 1e-6), periods)
+    floor, drop = hd3_floor_dbc(full, low)
+    assert floor == pytest.approx(-120.0, abs=0.1)
+    assert drop < 30.0
+    assert hd3_floor_dbc(-80.0, -100.0, 10.0) == (-110.0, 20.0)
+
+
+@pytest.mark.parametrize("args", [(np.nan, -100.0), (-80.0, "x"), (-80.0, -100.0, 0.0), (-80.0, -100.0, -20.0)])
+def test_hd3_floor_garbled(args):
+    with pytest.raises(ValueError):
+        hd3_floor_dbc(*args)

@@ -377,15 +377,19 @@ def blackman_harris(count):
     return 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
 
 
-def sndr_db(samples, sample_rate_hz, tone_hz, band_hz, lobe_bins=4):
-    """SNDR in a band for a coherent tone, with a Blackman-Harris window.
+def sndr_band(samples, sample_rate_hz, tone_hz, band_hz, lobe_bins=4):
+    """SNDR in a band for a coherent tone, and the band's lower edge in Hz.
 
-    The tone must sit on an FFT bin. The tone's main lobe (lobe_bins either
-    side) is the signal, and everything else from bin lobe_bins up to band_hz
-    counts as noise and distortion.
+    The record's mean is removed before a Blackman-Harris window. The tone's main
+    lobe (lobe_bins either side) is the signal. The bins below lobe_bins, where the
+    window spreads DC, are left out, and everything else up to band_hz counts as noise
+    and distortion. Returns (sndr_db, lower_edge_hz), the edge being bin lobe_bins.
     """
     x = _vector("samples", samples, minimum=64)
     rate = _number("sample_rate_hz", sample_rate_hz)
+    if int(lobe_bins) != lobe_bins or lobe_bins < 1:
+        raise ValueError("lobe_bins must be a positive integer")
+    lobe_bins = int(lobe_bins)
     bin_width = rate / x.size
     tone_bin = _number("tone_hz", tone_hz) / bin_width
     if abs(tone_bin - round(tone_bin)) > 1e-6:
@@ -400,4 +404,125 @@ def sndr_db(samples, sample_rate_hz, tone_hz, band_hz, lobe_bins=4):
     noise = np.sum(spectrum[lobe_bins:band_bin + 1]) - signal
     if noise <= 0.0:
         raise ValueError("no noise in the band")
-    return 10.0 * math.log10(signal / noise)
+    return 10.0 * math.log10(signal / noise), lobe_bins * bin_width
+
+
+def sndr_db(samples, sample_rate_hz, tone_hz, band_hz, lobe_bins=4):
+    """SNDR in a band for a coherent tone, with a Blackman-Harris window.
+
+    The tone must sit on an FFT bin. The tone's main lobe (lobe_bins either
+    side) is the signal, and everything else from bin lobe_bins up to band_hz
+    counts as noise and distortion.
+    """
+    return sndr_band(samples, sample_rate_hz, tone_hz, band_hz, lobe_bins)[0]
+
+
+def _band_power(x, rate, f_lo, f_hi):
+    """Power of x between f_lo and f_hi from a Blackman-Harris periodogram, mean removed.
+
+    Bins whose centres lie in the band are summed, scaled so that a tone of amplitude A
+    well inside the band gives A^2 / 2 and white noise its variance times the band's
+    share of rate / 2.
+    """
+    if not 0.0 <= f_lo < f_hi <= rate / 2:
+        raise ValueError(f"band {f_lo:g}..{f_hi:g} Hz does not fit 0..{rate / 2:g} Hz")
+    bins = np.arange(x.size // 2 + 1) * rate / x.size
+    inside = (bins >= f_lo) & (bins <= f_hi)
+    if not np.any(inside):
+        raise ValueError(f"no bin of {rate / x.size:g} Hz lies in {f_lo:g}..{f_hi:g} Hz")
+    window = blackman_harris(x.size)
+    spectrum = np.abs(np.fft.rfft((x - np.mean(x)) * window)) ** 2
+    return 2.0 * float(np.sum(spectrum[inside])) / (x.size * float(np.sum(window ** 2)))
+
+
+def band_rms(samples, sample_rate_hz, f_lo, f_hi):
+    """RMS of a record between f_lo and f_hi, in the record's unit."""
+    x = _vector("samples", samples, minimum=64)
+    return math.sqrt(_band_power(x, _number("sample_rate_hz", sample_rate_hz), _number("f_lo", f_lo),
+                                 _number("f_hi", f_hi)))
+
+
+# MODEL FIGURES
+
+
+def oob_rejection_db(output, stream_bits, full_scale, rate, f_lo=100e3, f_hi=2e6):
+    """Out-of-band noise of the output below that of the unfiltered stream, in dB.
+
+    The stream is mapped to +-full_scale / 2 and both records get the same window and
+    length. A positive result means the output is the quieter.
+    """
+    y = _vector("output", output, minimum=64)
+    bits = np.asarray(stream_bits)
+    if bits.shape != y.shape or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("stream_bits must be 0 and 1, one per output sample")
+    span = _number("full_scale", full_scale)
+    if span <= 0.0:
+        raise ValueError("full scale must be positive")
+    rate = _number("rate", rate)
+    f_lo = _number("f_lo", f_lo)
+    f_hi = _number("f_hi", f_hi)
+
+    stream = (2.0 * bits - 1.0) * span / 2
+    output_power = _band_power(y, rate, f_lo, f_hi)
+    stream_power = _band_power(stream, rate, f_lo, f_hi)
+    if output_power == 0.0 or stream_power == 0.0:
+        raise ValueError("no power in the band")
+    return 10.0 * math.log10(stream_power / output_power)
+
+
+def period_means(t, v, t0, period, count):
+    """Means of a non-uniformly sampled waveform over count periods from t0 on."""
+    t0 = _number("t0", t0)
+    period = _number("period", period)
+    if period <= 0.0:
+        raise ValueError("period must be positive")
+    if int(count) != count or count < 1:
+        raise ValueError("count must be a positive integer")
+    return np.array([window_mean(t, v, t0 + m * period, t0 + (m + 1) * period) for m in range(int(count))])
+
+
+def track_pct(model_means, transistor_means, full_scale):
+    """RMS difference of clock-period averages, in % of full scale."""
+    model_means = _vector("model_means", model_means)
+    transistor_means = _vector("transistor_means", transistor_means)
+    _same_length(("model_means", model_means), ("transistor_means", transistor_means))
+    span = _number("full_scale", full_scale)
+    if span <= 0.0:
+        raise ValueError("full scale must be positive")
+    return 100.0 * math.sqrt(float(np.mean((model_means - transistor_means) ** 2))) / span
+
+
+def hd3_dbc(samples, periods):
+    """Third harmonic against the fundamental, in dB, of a record of whole tone periods.
+
+    The record must hold exactly `periods` periods, so both tones sit on DFT bins and a
+    rectangular window leaves them unspread.
+    """
+    x = _vector("samples", samples, minimum=8)
+    if int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a positive integer")
+    periods = int(periods)
+    if 3 * periods >= x.size / 2:
+        raise ValueError(f"{x.size} samples cannot show the third harmonic of {periods} periods")
+    spectrum = np.fft.rfft(x)
+    fundamental = abs(spectrum[periods])
+    third = abs(spectrum[3 * periods])
+    if fundamental == 0.0 or third == 0.0:
+        raise ValueError("no fundamental or no third harmonic in the record")
+    return 20.0 * math.log10(third / fundamental)
+
+
+def hd3_floor_dbc(full_dbc, low_dbc, step_db=20.0):
+    """Floor under an HD3 figure, from a repeat step_db lower, as (floor_dbc, drop_db).
+
+    A cubic's HD3 falls by 2 step_db in dBc from one run to the other, while a numerical
+    floor keeps its absolute level. The repeat's harmonic, referred to the full tone
+    (low_dbc - step_db), therefore bounds the floor from above. drop_db is
+    full_dbc - low_dbc, 2 step_db for a clean cubic.
+    """
+    full = _number("full_dbc", full_dbc)
+    low = _number("low_dbc", low_dbc)
+    step = _number("step_db", step_db)
+    if step <= 0.0:
+        raise ValueError("step_db must be positive")
+    return low - step, full - low
