@@ -184,6 +184,74 @@ Coupling capacitance and the matrix
    full extraction gave 1.138 mV and the split one 1.121 mV, and the run took 148 s and
    87 s of CPU with KLU. The element_steps row is judged on Magic's extraction as it is.
 
+Real-number model
+-----------------
+
+Third harmonic of the model three times short
+   The model bench checks the model's HD3 against a transient of the unclocked core with
+   a sine current of 40 uA a side into the summing nodes at 6700.1 Hz (0 dBFS), at reltol
+   1e-6 on a fixed step of four clocks, and again 20 dB lower. At tt the transistors gave
+   -110.1 dBc, and -143.4 dBc 20 dB lower. The floor that the repeat shows lies at
+   -163.4 dBc, so the full-scale figure is resolved and the model must match it within
+   2 dB. The attempts, all at tt on the model bench's own runs:
+
+   1. The odd curve of the DC sweep's output against the level, put inside the loop as
+      the plan has it, is near the numerical floor (-0.8 uV of cubic at full scale), and
+      scaled by the DC loop gain it gives about -78 dBc by hand calculation. It comes from
+      the first stage's output conductance, which sets the gain only below the
+      amplifier's pole.
+      The output stage's own curve, the mean of the class-AB gates (the Miller node)
+      against the output over the 33 levels, fitted in Chebyshev terms over full scale
+      and cut after T5, gave -118.8 dBc, 8.7 dB short, while its HD5 matched
+      (-113.5 against -113.3 dBc).
+   2. A scratch breakdown of the transient into its parts (the transistors' own node
+      voltages, with ac runs at several levels) showed the Miller node to carry a delay
+      against the output that shortens from 76 ns at mid-scale to 51 ns at full scale.
+      That adds a third harmonic that rises as f^2 (HD3 fell 12.5 dB, not 9.5, at a third
+      of the frequency), and removing the range switch moved HD3 by 0.04 dB. The model
+      takes the delay as (KT2 u^2 + KT4 u^4) du/dt from ac runs of the core at nine levels
+      (20 to 60 kHz). Result -113.0 dBc, 3.0 dB short.
+   3. Where the first stage integrates, its gain-bandwidth moves with the level too. Read
+      from the same ac runs as |(y - w) / v_s| f, it becomes y = u + r2 u^3 / 3 + r4 u^5 / 5
+      in the model (taken first from |y / v_s| f, it counted the output stage's slope
+      twice and put ss_cold 5.9 dB high). Result -111.4 dBc at tt, -102.2 against -102.0
+      at ss_cold and -100.8 against -100.0 at ff_hot, all within 2 dB. The bench now fails
+      when the match misses.
+
+Edge skew of the mismatch samples
+   The edge run's ten mismatch samples gave a sigma of 4.93, 10.19 and 3.81 ps at tt,
+   ss_cold and ff_hot, so Delta = |nominal| + 3 sigma / sqrt(32) is 2.70, 5.65 and
+   2.07 ps and the model's SNDR 94.0, 91.9 and 93.9 dB. The samples' own mean was +3.9,
+   +9.3 and +2.0 ps, positive at every corner and 2.9 standard errors from zero at
+   ss_cold, while the nominal skew is under 0.3 ps. Delta built on that mean would be
+   14.7 ps at ss_cold, and the model with the ss_cold parameters and that Delta gives
+   85.4 dB (a scratch run, against 91.9 dB with the bench's Delta), under the 86 dB of
+   the specification. The bench keeps the plan's definition and prints the samples' mean
+   beside it. One attempt to narrow the spread, both output inverters of the flop at
+   twice the width, raised sigma to 15.3 ps at ss_cold (scratch edge runs), so the spread
+   does not come from the drivers' input slew, and the flop was left as it is. This is
+   the largest open risk of the design: the minimum-size slave pass gates and inverters
+   of the flop's two halves are the next suspects.
+
+Edge run on one tap's cut of the array
+   With ten mismatch samples at each corner, the edge run on the whole extracted array
+   (about 120 s each) would have taken 66 CPU-minutes for the model bench alone. The edge
+   run now simulates tap 16's part of the array, cut from the netlist that signoff hands
+   the bench (``benches/one_tap.py``): its four driver devices, its two elements of 60
+   units and every capacitance on their nets, with the other ends of coupling capacitors
+   tied to VSS. With the summing nodes held by sources the other taps reach these
+   currents only through that capacitance. A run takes about 7 s. At tt the nominal skew
+   reads -0.09 ps against -0.18 ps on the whole array, and the transfer bench uses the cut
+   too.
+
+Control logic in the whole chain
+   With sendal_taps_ctrl's 31 standard cells in the whole-chain decks, their peak memory
+   rose from 1.31 to 1.64 GB, past the plan's 1.5 GB. The logic alone in a deck takes
+   355 MB: its cells bring the kit's HVT PFET and special NFET models, whose bins the core
+   does not otherwise load. A deck took 274 s of CPU at tt against 293 s before, and the
+   transfer figures did not move (gain error 0.12834 % at tt). We left the
+   decks as they are; CI's machine has 24 GB.
+
 Testbenches
 -----------
 
@@ -358,3 +426,26 @@ Crossings
 
    The common delay is the mean of the 1010 and 1100 stretches' printed delays. Inl,
    offset and power were not run at the crossings.
+
+Range change in the whole chain
+   ``make range-toggle`` (``benches/range_toggle.py`` under ``benches/outside.toml``, on
+   commit a4f37c7's circuits, tt, extracted array) runs the whole chain for 176 clocks
+   with the modulator's stream at the peak of a -3 dBFS tone, the control logic preset to
+   play in range A, and RANGE raised a quarter period after clock 16. The output stood at
+   0.445 V differential before the change. The switch moved at clock 82.5, 66 clocks
+   after RANGE rose, with the muted output at 10 mV, and the output moved by 8 mV within
+   120 ns of it. The largest change of the differential output in any 120 ns window was
+   43 mV, at clock 44 on the muted ramp down, against about 0.34 V (0.17 V on each output)
+   that the design review's R9 gives for an unmuted change. The output common mode stayed
+   within 9.8 mV. Play resumed at clock 146, and the output was still climbing toward
+   range B's level (0.068 V over the last 12 clocks) when the run ended. The run took
+   2,038 s of CPU and 1.6 GB.
+
+SNDR against amplitude
+   ``make sndr-sweep`` ran the model with the parameters of the model bench at ss_cold,
+   the corner of the lowest SNDR, from the CI run of commit a4f37c7
+   (``doc/sndr_amplitude.csv``, plotted in the datasheet). SNDR rises 5 dB for every 5 dB
+   of amplitude from -80 dBFS (17.4 dB) to -10 dBFS (88.4 dB), reaches 91.6 dB at
+   -5 dBFS and falls to 39.5 dB at 0 dBFS, where the modulator's input passes its 0.8
+   clip and the modulator itself breaks down. The sweep took 133 s of CPU.
+

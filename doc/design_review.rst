@@ -45,8 +45,9 @@ Review of the plan
      - Equal Q and QB loads, a tap's two drivers side by side, a skew budget of 10 ps, edge
        areas for the model from a whole-chain run.
      - The transfer bench's edge run prints the skew ``delta_ps`` at every corner: one
-       tap's flop, fed by a flop, driving its elements in the extracted array. The
-       model's SNDR at every corner is not built yet.
+       tap's flop, fed by a flop, driving its drivers and elements as cut from the
+       extracted array. The model bench takes the skew of the same run with mismatch (C2)
+       and prints the model's SNDR at every corner (row sndr).
    * - R4
      - medium
      - DIN launched on the rising edge is sampled inside its own transition at stage 1,
@@ -67,7 +68,12 @@ Review of the plan
      - A model with a linear OTA cannot see static distortion, so the SNDR row could pass
        on the model while the transistors give about 80 dB.
      - The model applies an odd polynomial fitted to a DC sweep of the analog core.
-     - Not built yet: the model and its bench stand in ``signoff/pending``.
+     - Built, on the output stage's own curve (the Miller node of the DC sweep) rather
+       than the output's, since the output's is set by the first stage's output
+       conductance below the amplifier's pole (design notes). The model bench prints
+       ``sndr_db`` and ``sndr_linear_db`` (no curve) at every corner: 94.006 and 94.006 dB
+       at tt, 91.870 and 91.874 dB at ss_cold, 93.868 and 93.873 dB at ff_hot (CI run of
+       commit a4f37c7).
    * - R7
      - medium
      - About 95 ngspice runs and 260 us of whole-chain transient would take 38 to 77
@@ -89,9 +95,11 @@ Review of the plan
      - The control logic sat in neither the DIN nor the RANGE path.
      - The mute multiplexer of sendal_taps_ctrl sits ahead of stage 1, and its synchronised
        EN and RANGE drive the bias and the switch.
-     - Not built yet: sendal_taps_ctrl, its bench and its flow stand in
-       ``signoff/pending``. Until it exists, EN and RANGE drive the bias and the switch
-       directly.
+     - Built. The logic bench checks the mute sequence around EN and RANGE, and
+       ``make range-toggle`` raised RANGE at a -3 dBFS peak in the whole chain at tt: the
+       switch moved at clock 82.5 with the output at 10 mV, the largest change of the
+       differential output in any 120 ns was 43 mV (during the muted ramp), against
+       about 0.34 V unmuted, and the output common mode stayed within 9.8 mV.
 
 Second reading of the plan
 --------------------------
@@ -114,7 +122,12 @@ Second reading of the plan
      - The model puts the output stage's nonlinearity inside its frequency-dependent loop,
        and its HD3 is checked at each corner against a transistor transient of the
        unclocked analog core with a 1 kHz sine current into the summing nodes.
-     - Not built yet. The rule is part of the model's entry in ``signoff/pending``.
+     - Built. The model puts the output stage's static curve, its Miller-node delay and
+       the first stage's charge curve inside its loop with the amplifier's roll-off, all
+       from a DC sweep and ac runs of the core. The check runs at 0 dBFS near 6.7 kHz
+       (F5) rather than 1 kHz. Model against transistors: -111.4 against -110.1 dBc at tt,
+       -102.2 against -102.0 at ss_cold, -100.8 against -100.0 at ff_hot (three attempts
+       in the design notes). The bench fails when they differ by more than 2 dB.
    * - C2
      - high
      - The model's edge areas come from one nominal run. Threshold mismatch gives every
@@ -122,7 +135,11 @@ Second reading of the plan
        whole edge budget.
      - One tap's flop and drivers simulated with fixed-seed mismatch at every corner, and
        the model given the nominal skew plus three sigma of the 32-tap mean.
-     - Not built yet. The rule is part of the model's entry in ``signoff/pending``.
+     - Built in the model bench: ten samples with seeds 1 to 10, Delta of 2.70, 5.65 and
+       2.07 ps at tt, ss_cold and ff_hot. The samples' own mean is positive at every
+       corner (+9.3 ps at ss_cold), which this rule does not count. Taken on that mean,
+       Delta would be 14.7 ps at ss_cold and the model gives 85.4 dB. This stays open in
+       the design notes.
    * - C3
      - medium
      - With the bias driven by a synchronised EN, stopping CLK before lowering EN leaves
@@ -130,10 +147,11 @@ Second reading of the plan
        state, since the logic has no reset.
      - EN low resets sendal_taps_ctrl asynchronously and turns the bias off directly, and
        only its release is synchronised. EN must stay low until VDD is valid.
-     - The first part holds at this stage, since EN drives the bias directly and a
-       stopped clock does not matter to it. The control logic is not built yet, and the
-       rule is part of its entry in ``signoff/pending``. The README's port table states
-       that EN stays low until VDD is valid.
+     - Built. Every flop of sendal_taps_ctrl resets on EN low, BIAS_EN is the second EN
+       synchroniser's output, and the logic bench checks EN falling with CLK stopped
+       (``failures`` 0). The Icarus reset test reads no unknown output after EN falls, on
+       the RTL and on the gate netlist. The README's port table states that EN stays low
+       until VDD is valid.
    * - C4
      - high
      - In a flop whose Q and QB both follow one slave node, a difference of capture
@@ -179,7 +197,9 @@ Review of the second and third steps
      - The transfer bench runs two 24-clock decks per corner and the edge run, 32.9
        CPU-minutes at three corners in the last CI run against a share of 30 (25.8 and
        29.5 in the two runs before it).
-       The model bench and its fault are not built yet.
+       The model bench takes about 4 CPU-minutes a corner (edge runs 80 s, core 45 s,
+       sine transients 55 s, noise 13 s, model 35 s, at tt), and its fault reruns it at
+       three corners. The README gives the minutes of the last CI run.
    * - F2
      - high
      - With sendal_taps_ctrl in every whole-chain deck and no preset, its flops leave the
@@ -187,8 +207,11 @@ Review of the second and third steps
        each level, while power with the bias off reads 0.2 mW and passes falsely.
      - Every whole-chain deck presets the controller to play, and the transfer bench fails
        unless the bias enable is high and stage 1 follows DIN from the first clock.
-     - Not built yet: sendal_taps_ctrl stands in ``signoff/pending``. The whole-chain
-       decks preset the register through bench switches that open 10 ps into the run.
+     - Built. The transfer and power decks hold the logic's 31 standard cells, preset to
+       play by .ic on the storage nodes of its 14 flops (``tests/cases/ctrl_play.inc``
+       and ``sendal.ctrl.preset_play``). The transfer bench fails unless BIAS_EN stays
+       high and stage 1 follows DIN from the first clock, and the power bench unless the
+       bias enable stays high.
    * - F3
      - medium
      - A toggle flop under asynchronous reset holds its value, and one outside the reset
@@ -196,15 +219,17 @@ Review of the second and third steps
        reset test.
      - Off is a constant 0 into stage 1, range A and the bias off. Start feeds the idle
        pattern from a toggle flop that leaves reset at 0.
-     - Not built yet: the logic bench and the Icarus reset test come with
-       sendal_taps_ctrl.
+     - Built. Bit 0 of the idle count, which leaves reset at 0, is the idle pattern. The
+       logic bench checks off and start, and the reset test reads no unknown output.
    * - F4
      - medium
      - A 2^18-point FFT has 94 Hz bins, so the window spreads the edge term's DC into the
        band and SNDR reads about 80 dB where the errors give 87.6 dB.
      - The record's mean is removed before the window, 2^20 points, the DC bins left out
        of the band and its lower edge stated.
-     - Not built yet: the measurement comes with the model bench.
+     - Built (``sendal.measure.sndr_band``). The model bench prints the band's lower
+       edge, 93.75 Hz, beside ``sndr_db``. tests/test_measure.py holds a tone with a known
+       DC and known noise.
    * - F5
      - medium
      - The static HD3 near -115 dBc at -3 dBFS lies below what a reltol 1e-4 transient
@@ -212,4 +237,6 @@ Review of the second and third steps
        residue.
      - HD3 checked at 0 dBFS near 6.7 kHz at reltol 1e-6 on a fixed step, repeated 20 dB
        lower.
-     - Not built yet: the check comes with the model bench.
+     - Built. The model bench prints both HD3 figures, the drop and the floor at every
+       corner; at tt the transistors' HD3 fell 33.3 dB 20 dB lower and the floor lies at
+       -163.4 dBc.

@@ -1,0 +1,157 @@
+sendal-taps datasheet
+=====================
+
+sendal-taps is a semi-digital FIR reconstruction DAC for the audio output of a hearing-aid
+or earbud chip, on SKY130 at 1.8 V. It takes a one-bit delta-sigma stream at 24.576 MHz and
+drives a differential output of 1.28 Vpp (range A) or 0.32 Vpp (range B) into 10 kOhm
+parallel 20 pF on each side. A 32-stage shift register of transmission-gate flops drives 64
+inverters on VREF, and each inverter drives one res_high_po element of 480 kOhm into one of
+two summing nodes. A fully differential two-stage Miller OTA with resistive CMFB holds the
+summing nodes at VREF/2 across Rf parallel Cf. The 32 equal taps form a moving-average FIR
+with nulls at multiples of 768 kHz, and the feedback pole (about 330 kHz in range A)
+removes most of what the FIR leaves. Every bit passes through every element, so element
+mismatch reshapes the FIR response and adds no harmonics.
+
+::
+
+                   VDD domain                          VREF domain                  VDD domain
+   DIN ─►┌───────┐ D1 ┌──────────────────┐ Q[k] ┌─────────────────────────┐ SUMP ┌────────────────────┐
+         │ ctrl  ├───►│ shift register   ├─────►│ 64 drivers + 64 elements├─────►│ OTA, two stages,   ├─► OUTP
+   CLK ─►│ 31    │    │ 32 TG M-S flops  │ QB[k]│ (res_high_po, 480 kOhm) ├─────►│ resistive CMFB     ├─► OUTN
+   EN  ─►│ cells │    └──────────────────┘      └─────────────────────────┘ SUMN └──┬──────────────┬──┘
+   RANGE►└─┬───┬─┘                                                  feedback: Rf ∥ Cf per side, range switch
+           │   └─ RANGE_B ─► range switch
+           └───── BIAS_EN ─► cascode bias mirror, OTA and CMFB   ◄─ IBIAS
+
+Ports
+-----
+
+=========== ============ ====================== ==============================================
+Port        Direction    Level                  Use
+=========== ============ ====================== ==============================================
+VDD, VSS    supply       1.62 to 1.98 V         core, logic, OTA
+VREF        supply input 1.2 V                  driver supply and common-mode reference
+IBIAS       input        10 uA into the pin     master bias current
+DIN         input        VDD logic              stream, launched on the falling CLK edge
+CLK         input        VDD logic, 24.576 MHz  shift register and control logic
+EN          input        VDD logic              high starts the IP; must stay low until VDD is
+                                                valid
+RANGE       input        VDD logic              low selects range A, high range B
+OUTP, OUTN  output       0.6 V common mode      each loaded by 10 kOhm parallel 20 pF to VSS
+=========== ============ ====================== ==============================================
+
+Operation
+---------
+
+The control logic (31 cells of sky130_fd_sc_hd, every flop on the falling CLK edge) sits
+between the pins and the analog blocks.
+
+======== ============================================= ==================== ====== ============
+State    Entered                                       Stage 1 gets         Bias   Range switch
+======== ============================================= ==================== ====== ============
+off      EN low, at once and with no clock             0                    off    range A
+start    EN high, after two synchronising flops        idle pattern, 256    on     follows RANGE
+                                                       clocks
+play     the start or range count ends                 DIN                  on     held
+range    a synchronised change of RANGE                idle pattern, 128    on     moves after
+                                                       clocks                      64 clocks
+======== ============================================= ==================== ====== ============
+
+Start-up from EN to the output common mode within 6 mV of VREF/2 takes at most 6.7 us
+(startup bench, transistors), well inside the 256 idle clocks (10.4 us). A range change
+mutes the output to mid-scale through the FIR, moves the switch there and resumes.
+
+Operating conditions
+--------------------
+
+- VDD 1.62 to 1.98 V, temperature -20 to 85 C, VREF 1.2 V fed through 1 Ohm with the
+  array's own MIM decoupling, IBIAS 10 uA.
+- The benches feed VREF through 1 Ohm only; larger source impedances were not simulated.
+  Since the switching charge follows the signal, a larger impedance turns into a
+  signal-dependent droop, and the plan's estimate puts 1 Ohm near -105 dBc.
+
+Results
+-------
+
+Every figure is the worst at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss,
+1.62 V, -20 C, high resistors and capacitors; ff_hot: ff, 1.98 V, 85 C, low ones) from the
+CI run of commit a4f37c7, over both ranges, the ten mismatch samples and the three loop
+levels where the row has them. Transistor rows simulate the drawn array as extracted
+(capacitance only) with the OTA, feedback, bias and shift register as schematics with
+estimated wire loads, and the control logic as the kit's standard cells. Model rows run
+the real-number model with the parameters that the model bench takes from those
+transistors at the same corner.
+
+=================================== ======= ============= =========== ========= ======================
+Row                                 Bench   Limit         Worst       Margin    Where, netlist
+=================================== ======= ============= =========== ========= ======================
+function (DC gain error, range A)   transfer at most 3 %   0.148 %     2.85 %    ss_cold, extracted
+power, idle, both ranges            power   at most 1.0 mW 0.762 mW   0.238 mW  tt, extracted
+offset, 10 samples                  offset  at most 10 mV 2.55 mV     7.45 mV   ss_cold, extracted
+steps, 10 samples                   steps   at most 1 %   0.409 %     0.591 %   ss_cold, extracted
+element_steps, 10 samples           elements at most 1 %  0.409 %     0.591 %   ss_cold, array alone
+gain, both ranges                   levels  at most 3 %   0.611 %     2.39 %    ss_cold B, extracted
+inl, both ranges                    inl     at most 0.02 % 0.0027 %   0.0173 %  ss_cold A, extracted
+pm, three levels, both ranges       loop    at least 60   72.2 deg    12.2 deg  ff_hot B, extracted
+pm_cm, three levels, both ranges    loop    at least 60   72.2 deg    12.2 deg  ff_hot A, extracted
+startup                             startup at most 50 us 6.66 us     43.3 us   ss_cold, extracted
+noise, 85 C                         noise   at most 10 uV 6.04 uV     3.96 uV   ss_cold, extracted
+sndr, -3 dBFS, range A              model   at least 86   91.87 dB    5.87 dB   ss_cold, model
+model_track                         transfer at most 0.1 % 0.0146 %   0.085 %   ff_hot, model
+sndr_stretch (stretch)              model   at least 92   91.87 dB    -0.13 dB  ss_cold, model
+oob, range A (stretch)              model   at least 25   31.45 dB    6.45 dB   ff_hot, model
+logic_bench                         logic   0 failures    0                     RTL and gates
+logic_reset                         logic   0 unknown     0                     RTL and gates
+flow_setup, slow corner             flow    at least 0 ns 8.48 ns     8.48 ns   ss_n40C_1v60
+flow_hold, fast corner              flow    at least 0 ns 0.152 ns    0.152 ns  ff_n40C_1v95
+flow_violations                     flow    0             0                     stock flow
+=================================== ======= ============= =========== ========= ======================
+
+The stretch SNDR of 92 dB is met at tt (94.01 dB) and ff_hot (93.87 dB) and missed by
+0.13 dB at ss_cold. The out-of-band rejection in range B, printed by the model bench
+beside the row, is 24.2, 25.2 and 23.3 dB at tt, ss_cold and ff_hot, below the 25 dB that
+range A's row asks, because range B's feedback pole sits at 1.3 MHz.
+
+What the SNDR rests on, at tt, ss_cold and ff_hot (model bench):
+
+- data-direction skew Delta of 2.70, 5.65 and 2.07 ps, the nominal skew plus three sigma of
+  the 32-tap mean over ten mismatch samples of the edge run;
+- output noise of 5.53, 5.16 and 5.92 uV from 20 Hz to 20 kHz at the corner's temperature;
+- HD3 at 0 dBFS near 6.7 kHz of -111.4, -102.2 and -100.8 dBc in the model against
+  -110.1, -102.0 and -100.0 dBc in a transient of the unclocked transistor core;
+- an FFT of 2^20 clock-period means with a Blackman-Harris window, the record's mean
+  removed, and the band from 93.75 Hz to 20 kHz.
+
+The mismatch samples' mean skew is positive at every corner (+9.3 ps at ss_cold). A Delta
+taken on that mean would be 14.7 ps at ss_cold, where the model gives 85.4 dB. See the
+design notes under "Edge skew of the mismatch samples".
+
+Estimates and limits of the models
+----------------------------------
+
+- Noise is estimated from .noise of the static core at mid-scale. ngspice has no periodic
+  noise analysis and its devices are silent in transient, so the noise of the clocked
+  circuit is not simulated, and the model adds a seeded sequence shaped to the .noise
+  density.
+- The kit's res_high_po model has no voltage coefficient. Element and feedback resistors
+  are linear in every run, so any distortion they would add is not in these figures.
+- The OTA, feedback, bias and shift register are schematics with estimated wire loads;
+  only the element array is drawn and extracted.
+
+Plots
+-----
+
+Written by ``doc/plots.py`` from the run folders of the CI run named above (``make
+datasheet``).
+
+.. image:: datasheet_spectrum.png
+
+.. image:: datasheet_response.png
+
+.. image:: datasheet_loop.png
+
+.. image:: datasheet_noise.png
+
+.. image:: datasheet_sndr.png
+
+.. image:: sendal_taps_array.png

@@ -3,27 +3,33 @@
 sendal-taps is a semi-digital FIR reconstruction DAC for the audio output of a hearing-aid and earbud chip, on SKY130 at 1.8 V. A one-bit delta-sigma stream at 24.576 MHz enters a 32-stage shift register. Every stage drives two complementary inverters powered from VREF, and each inverter drives one res_high_po element of 480 kOhm into one of two summing nodes. A fully differential two-stage Miller OTA holds both summing nodes at VREF/2 and turns the summed element currents into a differential voltage across Rf parallel Cf. The 32 equal taps form a moving-average FIR with nulls at multiples of 768 kHz, and the feedback pole removes most of what the FIR leaves. Every bit passes through every element, so element mismatch reshapes the FIR response but adds no harmonics.
 
 ```
-            VDD domain                          VREF domain                  VDD domain
- DIN ─►┌──────────────────┐ Q[k] ┌─────────────────────────┐ SUMP ┌────────────────────┐
-       │ shift register   ├─────►│ 64 drivers + 64 elements├─────►│ OTA, two stages,   ├─► OUTP
- CLK ─►│ 32 TG M-S flops  │ QB[k]│ (res_high_po, 480 kΩ)   ├─────►│ resistive CMFB     ├─► OUTN
-       └──────────────────┘      └─────────────────────────┘ SUMN └──┬──────────────┬──┘
-                                                       feedback: Rf ∥ Cf per side, range switch
- IBIAS ─► cascode bias mirror ─► OTA and CMFB      EN ─► bias on/off      RANGE ─► switch
+                  VDD domain                          VREF domain                  VDD domain
+ DIN ─►┌──────┐ D1 ┌──────────────────┐ Q[k] ┌─────────────────────────┐ SUMP ┌────────────────────┐
+ CLK ─►│ ctrl ├───►│ shift register   ├─────►│ 64 drivers + 64 elements├─────►│ OTA, two stages,   ├─► OUTP
+ EN  ─►│      │    │ 32 TG M-S flops  │ QB[k]│ (res_high_po, 480 kΩ)   ├─────►│ resistive CMFB     ├─► OUTN
+ RANGE►└┬────┬┘    └──────────────────┘      └─────────────────────────┘ SUMN └──┬──────────────┬──┘
+        │    └ RANGE_B ─► range switch                            feedback: Rf ∥ Cf per side
+        └ BIAS_EN ─► cascode bias mirror, OTA and CMFB   ◄─ IBIAS
 ```
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit bf1938e; the runs of commits 917f305 and 622ee8f before it, with the same circuits, gave the same figures), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
+Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit a4f37c7, which ended in `SIGNOFF PASS` for both configurations, and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
 
 - extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
-- array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`.
+- array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`;
+- model: the real-number model (`model/sendal_taps_model.sv`, Verilator) with the parameters that the model bench, or for model_track the transfer bench, takes from its own transistor runs at that corner;
+- RTL and gates: sendal_taps_ctrl in Icarus, as RTL and as its netlist of sky130_fd_sc_hd cells; the stock flow: OpenROAD's flow on sky130hd.
+
+Whole-chain decks hold the control logic as the kit's standard cells.
 
 | Row | Bench | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | function_typ | transfer | extracted array | at most 3 % | 0.128 % |  |  |
 | function | transfer | extracted array | at most 3 % | 0.128 % | 0.148 % | 0.130 % |
-| power (tt only) | power | extracted array | at most 1.0 mW | 0.756 mW |  |  |
+| power (tt only) | power | extracted array | at most 1.0 mW | 0.762 mW |  |  |
 | offset, 10 samples | offset | extracted array | at most 10 mV | 2.54 mV | 2.55 mV | 2.53 mV |
 | steps, 10 samples | steps | extracted array | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
 | element_steps, 10 samples | elements | array alone | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
@@ -33,10 +39,19 @@ Every figure below comes from the CI run of `.ci/run` in a fresh clone (commit b
 | pm_cm, three levels, both ranges | loop | extracted array | at least 60 deg | 75.5 deg | 78.0 deg | 72.2 deg |
 | startup | startup | extracted array | at most 50 us | 5.98 us | 6.66 us | 5.42 us |
 | noise, 85 C | noise | extracted array | at most 10 uV | 5.98 uV | 6.04 uV | 5.92 uV |
+| sndr, -3 dBFS, range A | model | model | at least 86 dB | 94.01 dB | 91.87 dB | 93.87 dB |
+| model_track | transfer | model against extracted array | at most 0.1 % | 0.0125 % | 0.0108 % | 0.0146 % |
+| sndr_stretch (stretch) | model | model | at least 92 dB | 94.01 dB | 91.87 dB, missed | 93.87 dB |
+| oob, range A (stretch) | model | model | at least 25 dB | 33.16 dB | 34.64 dB | 31.45 dB |
+| logic_bench | logic | RTL and gates | 0 failures | 0 |  |  |
+| logic_reset | logic | RTL and gates | 0 unknown outputs | 0 |  |  |
+| flow_setup (slow corner) | flow | the stock flow | at least 0 ns | 8.48 ns |  |  |
+| flow_hold (fast corner) | flow | the stock flow | at least 0 ns | 0.152 ns |  |  |
+| flow_violations | flow | the stock flow | 0 | 0 |  |  |
 
-The edge run of the transfer bench printed a data-direction skew of -0.18 ps at tt, +0.25 ps at ss_cold and -0.17 ps at ff_hot (unjudged), with no bit error at stage 32 or in the edge run at any corner. With the idle stream at tt the shift register takes 0.111 mW and VREF 0.081 mW of the 0.756 mW in each range. Both planted faults were caught: one Rf unit left out fails the gain row, and one array unit shorted fails LVS.
+The edge run of the transfer bench, on tap 16's cut of the extracted array, printed a data-direction skew of -0.09 ps at tt, +0.25 ps at ss_cold and -0.05 ps at ff_hot (unjudged), with no bit error at stage 32 or in the edge run at any corner, and stage 1 followed DIN from the first clock with the bias enable high. With the idle stream at tt the shift register takes 0.111 mW and VREF 0.081 mW of the 0.762 mW. The model bench's data-direction skew (nominal plus three sigma of the 32-tap mean over ten mismatch samples) was 2.70, 5.65 and 2.07 ps, and its HD3 at 0 dBFS near 6.7 kHz was within 1.4 dB of the transistors' at every corner. The mismatch samples' mean skew is positive at every corner (+9.3 ps at ss_cold), which that definition does not count; the design notes give what it would cost. All four planted faults were caught: one Rf unit left out fails the gain row, one array unit shorted fails LVS, the QB pull-down of the flop at half width fails sndr, and a RANGE synchroniser stage left out fails logic_bench.
 
-The rows sndr, model_track, the logic rows and the flow rows have no bench yet and stand in `signoff/pending`, with the model, sendal_taps_ctrl and two planted faults.
+`signoff/pending` is empty.
 
 ## Layout
 
@@ -57,7 +72,7 @@ The element array and its 64 drivers are drawn by `layout/sendal_taps_array.py` 
 | RANGE | input | VDD logic | low selects range A (1.28 Vpp differential), high range B (0.32 Vpp) |
 | OUTP, OUTN | output | 0.6 V common mode | each loaded by 10 kOhm parallel 20 pF to VSS |
 
-The control logic (EN and RANGE synchronisers, mute multiplexer) is not built yet, so EN and RANGE drive the bias and the range switch directly.
+EN low resets the control logic at once and turns the bias off with no clock; its release and every RANGE change are synchronised, and stage 1 gets an idle pattern during start-up and around a range change (doc/datasheet.rst).
 
 ## Blocks
 
@@ -71,11 +86,15 @@ The control logic (EN and RANGE synchronisers, mute multiplexer) is not built ye
 | circuits/sendal_taps_ota.spice | LVT input pair, folded cascode, class-AB output with floating control, Miller compensation, resistive CMFB, VREF/2 divider |
 | circuits/sendal_taps_feedback.spice | Rf of 6 kOhm plus 2 kOhm per side from the element's unit, range switch, Cf of 60 pF (written by circuits/make_feedback.py) |
 | circuits/sendal_taps_bias.spice | cascode NMOS mirror from IBIAS, PMOS cascode mirrors, EN gating |
+| rtl/sendal_taps_ctrl.sv | control logic: EN and RANGE synchronisers, idle count, mute multiplexer |
+| circuits/sendal_taps_ctrl.spice | the control logic as sky130_fd_sc_hd cells (written by flow/make_ctrl.py with Yosys) |
+| flow/ | the control logic through the stock OpenROAD flow on sky130hd (flow/run_flow.py) |
+| model/sendal_taps_model.sv | real-number model, solved exactly once per clock period, with its testbench and nominal parameters |
 | circuits/sendal_taps.spice | top level |
 
 ## Tools
 
-The project needs ngspice 45, Magic, Netgen and KLayout with the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, matplotlib, pytest and klayout come from PyPI into `build/venv`), and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of the configurations in `signoff/` at the corners of the specification table and judges each figure: `signoff/sendal_taps.toml` (kind models) for the whole IP and `signoff/sendal_taps_array.toml` (kind analog) for the drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends with `SIGNOFF OPEN`.
+The project needs ngspice 45, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Verilator and OpenROAD's flow (`$FLOW_HOME`) with the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, matplotlib, pytest and klayout come from PyPI into `build/venv`), and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of the configurations in `signoff/` at the corners of the specification table and judges each figure: `signoff/sendal_taps.toml` (kind models) for the whole IP and `signoff/sendal_taps_array.toml` (kind analog) for the drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends with `SIGNOFF OPEN`.
 
 ## Commands
 
@@ -86,7 +105,9 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 - `make layout` draws the array, and `make extract` extracts it and writes the netlist that the core and whole-chain benches simulate.
 - `make crossings` runs the loop, levels, startup, noise and edge benches at the crossings of `benches/crossings.toml`, outside sign-off (results in doc/design_notes.rst).
 
-`make cases` writes the generated inputs again (streams, tap drives, array and feedback netlists), and `make time-chain` times one 2 us whole-chain transient on the schematic.
+- `make range-toggle` runs the whole chain at tt with RANGE raised at a -3 dBFS peak, `make sndr-sweep` the model's SNDR from -80 to 0 dBFS with the parameters of CI's model bench at ss_cold, and `make datasheet` writes the datasheet's plots from CI's run folders (results in doc/design_notes.rst and doc/datasheet.rst).
+
+`make cases` writes the generated inputs again (streams, tap drives, array, feedback and control logic netlists), and `make time-chain` times one 2 us whole-chain transient on the schematic.
 
 ## CI time
 
@@ -94,26 +115,29 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (2 whole-chain decks and the edge run per corner) | 3 | 32.9 |
-| power | 2 | 8.0 |
-| steps | 30 | 14.1 |
-| offset | 30 | 25.8 |
-| inl | 6 | 35.1 |
-| loop | 6 | 6.1 |
-| levels, noise, startup | 12 | 8.9 |
-| gain fault (levels at every corner, both ranges) | 6 | 1.0 |
-| elements | 30 | 6.6 |
-| netlists, set-up of the fault runs, extraction, DRC, LVS and the layout fault | | 1.2 |
-| all runs | 135 | 139.7 |
+| transfer (2 whole-chain decks, the edge run, the core deck and the model per corner) | 3 | 36.2 |
+| power | 2 | 18.3 |
+| steps | 30 | 13.1 |
+| offset | 30 | 21.9 |
+| inl | 6 | 33.0 |
+| loop | 6 | 6.3 |
+| levels, noise, startup | 12 | 9.6 |
+| model (edge runs with 10 samples, core, noise, sine transients, model runs) | 3 | 11.6 |
+| logic and flow | 2 | 2.2 |
+| elements | 30 | 6.9 |
+| faults: gain (levels), flop (model bench at every corner), logic, and their set-up | 12 | 18.6 |
+| netlists, extraction, DRC, LVS and the layout fault | | 0.8 |
+| all runs | 148 | 178.5 |
 
-`make test` took 1,144 s of wall time (19 minutes) and 8,352 s of CPU, user plus system (139 minutes), against the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. The same simulations varied from run to run on this machine: commit 917f305 took 125 CPU-minutes and commit 622ee8f 106, with the same benches but for the shared sweep deck. In this run inl (share 20), offset (20), steps (10) and transfer (30) are over their shares of the plan, by 15, 6, 4 and 3 minutes, and the whole run is 41 CPU-minutes inside the total.
+`make test` took 1,831 s of wall time (31 minutes) and 10,224 s of CPU, user plus system (170 minutes), against the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes; pytest took 89 s of it. The bench minutes are read from file times, so they count time spent waiting for a core too, and sum to more than the CPU. The range-toggle run of `make range-toggle` and a model sweep shared the machine during part of this run. Against the run of bf1938e (139 CPU-minutes), the model bench and its fault add about 21 minutes and logic and flow 2. The power bench doubled, from 8.0 to 18.3 minutes: its operating point goes through gmin stepping, and the 56 `.ic` nodes that preset the control logic are held at every one of those iterations (the design notes give the same cost for `.ic` on the register). Presetting the logic through bench switches, as the register is, would take most of that back; it was not done in this landing.
 
-On 2 cores (`taskset -c 0,1 bash .ci/run` in a fresh clone of commit 917f305, whose benches differ from bf1938e only in sharing one sweep deck, which gave the levels and inl static decks KLU, in two helpers and in a comment, with CI=true and an empty HOME), `make test` took 2,362 s of wall time (39 minutes) and 4,637 s of CPU, user plus system (77 minutes), inside CI's 120-minute stop; the bench minutes summed to 77.7, with inl 17.9, transfer 20.4, offset 11.7 and steps 7.4. Each run took less CPU with two at a time than with eight: 77 against 125 CPU-minutes in all for that commit on 8 cores.
+The last full run on 2 cores was made on commit 917f305, before the model and the control logic: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, took 2,362 s of wall time (39 minutes) and 77 CPU-minutes, inside CI's 120-minute stop. It has not been repeated for a4f37c7.
 
-What keeps it there (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; whole-chain and pattern transients step at most 2 ns between edges (the edge run keeps 0.5 ns); command benches run their decks one at a time, and no ngspice process passed 1.3 GB.
+What keeps the run short (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; whole-chain and pattern transients step at most 2 ns between edges (the edge run keeps 0.5 ns on one tap's cut of the array); command benches run their decks one at a time. Whole-chain decks peak at 1.6 GB since the control logic's cells joined them, past the plan's 1.5 GB (design notes); every other ngspice process of the command benches stayed under 0.4 GB. The power decks run under signoff, which does not record their memory.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with its plots.
 - doc/design_review.rst: the review findings and the run that covers each.
 - doc/design_notes.rst: the design failures met, with cause and fix.
 - signoff/pending: every row not yet met and every part not yet built.
