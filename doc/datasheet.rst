@@ -26,36 +26,34 @@ mismatch reshapes the FIR response and adds no harmonics.
 Ports
 -----
 
-=========== ============ ====================== ==============================================
-Port        Direction    Level                  Use
-=========== ============ ====================== ==============================================
-VDD, VSS    supply       1.62 to 1.98 V         core, logic, OTA
-VREF        supply input 1.2 V                  driver supply and common-mode reference
-IBIAS       input        10 uA into the pin     master bias current
-DIN         input        VDD logic              stream, launched on the falling CLK edge
-CLK         input        VDD logic, 24.576 MHz  shift register and control logic
-EN          input        VDD logic              high starts the IP; must stay low until VDD is
-                                                valid
-RANGE       input        VDD logic              low selects range A, high range B
-OUTP, OUTN  output       0.6 V common mode      each loaded by 10 kOhm parallel 20 pF to VSS
-=========== ============ ====================== ==============================================
+=========== ============ ==============.. list-table::
+   :header-rows: 1
 
-Operation
----------
-
-The control logic (31 cells of sky130_fd_sc_hd, every flop on the falling CLK edge) sits
-between the pins and the analog blocks.
-
-======== ============================================= ==================== ====== ============
-State    Entered                                       Stage 1 gets         Bias   Range switch
-======== ============================================= ==================== ====== ============
-off      EN low, at once and with no clock             0                    off    range A
-start    EN high, after two synchronising flops        idle pattern, 256    on     follows RANGE
-                                                       clocks
-play     the start or range count ends                 DIN                  on     held
-range    a synchronised change of RANGE                idle pattern, 128    on     moves after
-                                                       clocks                      64 clocks
-======== ============================================= ==================== ====== ============
+   * - State
+     - Entered
+     - Stage 1 gets
+     - Bias
+     - Range switch
+   * - off
+     - EN low, at once and with no clock
+     - 0
+     - off
+     - range A
+   * - start
+     - EN high, after two synchronising flops
+     - idle pattern, 256 clocks
+     - on
+     - follows RANGE
+   * - play
+     - the start or range count ends
+     - DIN
+     - on
+     - held
+   * - range
+     - a synchronised change of RANGE
+     - idle pattern, 128 clocks
+     - on
+     - moves after 64 clocks
 
 Start-up from EN to the output common mode within 6 mV of VREF/2 takes at most 6.7 us
 (startup bench, transistors), well inside the 256 idle clocks (10.4 us). A range change
@@ -82,30 +80,135 @@ estimated wire loads, and the control logic as the kit's standard cells. Model r
 the real-number model with the parameters that the model bench takes from those
 transistors at the same corner.
 
-=================================== ======= ============= =========== ========= ======================
-Row                                 Bench   Limit         Worst       Margin    Where, netlist
-=================================== ======= ============= =========== ========= ======================
-function (DC gain error, range A)   transfer at most 3 %   0.148 %     2.85 %    ss_cold, extracted
-power, idle, both ranges            power   at most 1.0 mW 0.762 mW   0.238 mW  tt, extracted
-offset, 10 samples                  offset  at most 10 mV 2.55 mV     7.45 mV   ss_cold, extracted
-steps, 10 samples                   steps   at most 1 %   0.409 %     0.591 %   ss_cold, extracted
-element_steps, 10 samples           elements at most 1 %  0.409 %     0.591 %   ss_cold, array alone
-gain, both ranges                   levels  at most 3 %   0.611 %     2.39 %    ss_cold B, extracted
-inl, both ranges                    inl     at most 0.02 % 0.0027 %   0.0173 %  ss_cold A, extracted
-pm, three levels, both ranges       loop    at least 60   72.2 deg    12.2 deg  ff_hot B, extracted
-pm_cm, three levels, both ranges    loop    at least 60   72.2 deg    12.2 deg  ff_hot A, extracted
-startup                             startup at most 50 us 6.66 us     43.3 us   ss_cold, extracted
-noise, 85 C                         noise   at most 10 uV 6.04 uV     3.96 uV   ss_cold, extracted
-sndr, -3 dBFS, range A              model   at least 86   91.87 dB    5.87 dB   ss_cold, model
-model_track                         transfer at most 0.1 % 0.0146 %   0.085 %   ff_hot, model
-sndr_stretch (stretch)              model   at least 92   91.87 dB    -0.13 dB  ss_cold, model
-oob, range A (stretch)              model   at least 25   31.45 dB    6.45 dB   ff_hot, model
-logic_bench                         logic   0 failures    0                     RTL and gates
-logic_reset                         logic   0 unknown     0                     RTL and gates
-flow_setup, slow corner             flow    at least 0 ns 8.48 ns     8.48 ns   ss_n40C_1v60
-flow_hold, fast corner              flow    at least 0 ns 0.152 ns    0.152 ns  ff_n40C_1v95
-flow_violations                     flow    0             0                     stock flow
-=================================== ======= ============= =========== ========= ======================
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - Limit
+     - Worst
+     - Margin
+     - Where, netlist
+   * - function (DC gain error, range A)
+     - transfer
+     - at most 3 %
+     - 0.148 %
+     - 2.85 %
+     - ss_cold, extracted array
+   * - power, idle, both ranges
+     - power
+     - at most 1.0 mW
+     - 0.762 mW
+     - 0.238 mW
+     - tt, extracted array
+   * - offset, 10 samples
+     - offset
+     - at most 10 mV
+     - 2.55 mV
+     - 7.45 mV
+     - ss_cold, extracted array
+   * - steps, 10 samples
+     - steps
+     - at most 1 %
+     - 0.409 %
+     - 0.591 %
+     - ss_cold, extracted array
+   * - element_steps, 10 samples
+     - elements
+     - at most 1 %
+     - 0.409 %
+     - 0.591 %
+     - ss_cold, array alone
+   * - gain, both ranges
+     - levels
+     - at most 3 %
+     - 0.611 %
+     - 2.39 %
+     - ss_cold range B, extracted array
+   * - inl, both ranges
+     - inl
+     - at most 0.02 %
+     - 0.0027 %
+     - 0.0173 %
+     - ss_cold range A, extracted array
+   * - pm, three levels, both ranges
+     - loop
+     - at least 60 deg
+     - 72.2 deg
+     - 12.2 deg
+     - ff_hot range B, extracted array
+   * - pm_cm, three levels, both ranges
+     - loop
+     - at least 60 deg
+     - 72.2 deg
+     - 12.2 deg
+     - ff_hot range A, extracted array
+   * - startup
+     - startup
+     - at most 50 us
+     - 6.66 us
+     - 43.3 us
+     - ss_cold, extracted array
+   * - noise, 85 C
+     - noise
+     - at most 10 uV
+     - 6.04 uV
+     - 3.96 uV
+     - ss_cold, extracted array
+   * - sndr, -3 dBFS, range A
+     - model
+     - at least 86 dB
+     - 91.87 dB
+     - 5.87 dB
+     - ss_cold, model
+   * - model_track
+     - transfer
+     - at most 0.1 %
+     - 0.0146 %
+     - 0.085 %
+     - ff_hot, model against extracted array
+   * - sndr_stretch (stretch)
+     - model
+     - at least 92 dB
+     - 91.87 dB
+     - -0.13 dB
+     - ss_cold, model
+   * - oob, range A (stretch)
+     - model
+     - at least 25 dB
+     - 31.45 dB
+     - 6.45 dB
+     - ff_hot, model
+   * - logic_bench
+     - logic
+     - 0 failures
+     - 0
+     - 
+     - RTL and gates
+   * - logic_reset
+     - logic
+     - 0 unknown outputs
+     - 0
+     - 
+     - RTL and gates
+   * - flow_setup, slow corner
+     - flow
+     - at least 0 ns
+     - 8.48 ns
+     - 8.48 ns
+     - stock flow, ss_n40C_1v60
+   * - flow_hold, fast corner
+     - flow
+     - at least 0 ns
+     - 0.152 ns
+     - 0.152 ns
+     - stock flow, ff_n40C_1v95
+   * - flow_violations
+     - flow
+     - 0
+     - 0
+     - 
+     - stock flow
 
 The stretch SNDR of 92 dB is met at tt (94.01 dB) and ff_hot (93.87 dB) and missed by
 0.13 dB at ss_cold. The out-of-band rejection in range B, printed by the model bench

@@ -212,15 +212,15 @@ Third harmonic of the model three times short
       takes the delay as (KT2 u^2 + KT4 u^4) du/dt from ac runs of the core at nine levels
       (20 to 60 kHz). Result -113.0 dBc, 3.0 dB short.
    3. Where the first stage integrates, its gain-bandwidth moves with the level too. Read
-      from the same ac runs as |(y - w) / v_s| f, it becomes y = u + r2 u^3 / 3 + r4 u^5 / 5
-      in the model (taken first from |y / v_s| f, it counted the output stage's slope
+      from the same ac runs as the magnitude of (y - w) / v_s times f, it becomes y = u + r2 u^3 / 3 + r4 u^5 / 5
+      in the model (taken first from the magnitude of y / v_s times f, it counted the output stage's slope
       twice and put ss_cold 5.9 dB high). Result -111.4 dBc at tt, -102.2 against -102.0
       at ss_cold and -100.8 against -100.0 at ff_hot, all within 2 dB. The bench now fails
       when the match misses.
 
 Edge skew of the mismatch samples
    The edge run's ten mismatch samples gave a sigma of 4.93, 10.19 and 3.81 ps at tt,
-   ss_cold and ff_hot, so Delta = |nominal| + 3 sigma / sqrt(32) is 2.70, 5.65 and
+   ss_cold and ff_hot, so Delta, the nominal skew's magnitude plus 3 sigma / sqrt(32), is 2.70, 5.65 and
    2.07 ps and the model's SNDR 94.0, 91.9 and 93.9 dB. The samples' own mean was +3.9,
    +9.3 and +2.0 ps, positive at every corner and 2.9 standard errors from zero at
    ss_cold, while the nominal skew is under 0.3 ps. Delta built on that mean would be
