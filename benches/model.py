@@ -92,7 +92,7 @@ def model_hd3(folder, params, amplitude):
     bits, history = idle(clocks)
     # A few thousand clocks: Icarus compiles in a second where Verilator takes twenty.
     _, mean = model.run(folder / "model_sine", quiet, bits, history, currents=currents, tool="icarus")
-    return measure.hd3_dbc(mean[-parameters.SINE_CLOCKS:], 1), mean[-parameters.SINE_CLOCKS:]
+    return measure.hd3_dbc(mean[-parameters.SINE_CLOCKS:], 1)
 
 
 def hd3_check(folder, params):
@@ -103,8 +103,8 @@ def hd3_check(folder, params):
     # Model amplitude: the transistors' fundamental through the model's own transimpedance
     fundamental = 2 * abs(np.fft.rfft(full)[1]) / full.size
     amplitude = fundamental / model.dc_transfer(params, 0)
-    hd3_full, _ = model_hd3(folder, params, amplitude)
-    hd3_low, _ = model_hd3(folder, params, amplitude * 10 ** (parameters.SINE_LOW_DB / 20))
+    hd3_full = model_hd3(folder, params, amplitude)
+    hd3_low = model_hd3(folder, params, amplitude * 10 ** (parameters.SINE_LOW_DB / 20))
     say("hd3_transistor_dbc", transistor, 4)
     say("hd3_model_dbc", hd3_full, 4)
     say("hd3_transistor_drop_db", drop, 4)

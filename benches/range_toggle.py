@@ -39,7 +39,7 @@ def deck(history, bits, nodesets):
 
 {pins}
 {streams.preset_switches(history, "xdut.xshift.x{}")}
-{ctrl.preset_play("xdut.xctrl", 0)}
+{ctrl.preset_switches("xdut.xctrl", 0)}
 {nodesets}
 .control
 save v(outp) v(outn) v(xdut.range_b) v(xdut.d1) v(xdut.bias_en)

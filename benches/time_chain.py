@@ -29,7 +29,7 @@ def deck():
 {includes}
 .include {ROOT / 'tests' / 'cases' / 'idle.spice'}
 {chain('idle')}
-{ctrl.preset_play("xdut.xctrl", 0)}
+{ctrl.preset_switches("xdut.xctrl", 0)}
 .control
 save v(outp) v(outn)
 tran 1n 2u

@@ -76,7 +76,7 @@ def deck(name, history, range_b, nodesets):
 {chain(name)}
 {streams.preset_switches(history, "xdut.xshift.x{}")}
 * The control logic starts in play, as if its start count had ended.
-{ctrl.preset_play("xdut.xctrl", range_b)}
+{ctrl.preset_switches("xdut.xctrl", range_b)}
 {nodesets}
 .control
 save v(outp) v(outn) v(xdut.q1) v(xdut.q32) v(xdut.bias_en)

@@ -252,6 +252,15 @@ Control logic in the whole chain
    transfer figures did not move (gain error 0.12834 % at tt). We left the
    decks as they are; CI's machine has 24 GB.
 
+Control logic preset by .ic
+   The first CI run with the logic in the whole chain (commit a4f37c7) preset its 14 flops
+   to play by ``.ic`` on their 56 storage nodes. The power bench, whose operating point
+   goes through gmin stepping, took 18.3 minutes for its two runs against 8.0 before,
+   for the same cost that ``.ic`` had on the register. The logic's nodes are now held by
+   the same kind of bench switches as the register's, opening 10 ps into the run
+   (``sendal.ctrl.preset_switches``). A power run at tt then took 4.6 minutes of wall time
+   on a loaded machine and gave the same 0.761991 mW.
+
 Testbenches
 -----------
 

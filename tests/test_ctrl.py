@@ -120,6 +120,22 @@ def test_preset_ranges_differ_only_in_range_flops():
     assert changed == {"xrange_meta", "xrange_sync", "xrange_held"}
 
 
+@pytest.mark.parametrize("range_b", [0, 1, ctrl.RANGE_PARAMETER])
+def test_preset_switches_hold_the_preset_levels(range_b):
+    text = ctrl.preset_switches("xdut.xctrl", range_b)
+    sources = dict(re.findall(r"(?m)^vctrl_level\d+ (ctrl_level\d+) 0 (\S+)$", text))
+    held = {node: sources[source] for node, source in
+            re.findall(r"(?m)^sctrl\d+ (\S+) (ctrl_level\d+) ctrl_preset 0 ctrl_preset_switch$", text)}
+    assert held == ic_values(ctrl.preset_play("xdut.xctrl", range_b))
+    assert "vctrl_preset ctrl_preset 0 pwl(0 1 10p 0)" in text
+
+
+@pytest.mark.parametrize("range_b", [2, -1, 0.5, "1", None])
+def test_preset_switches_refuse_range(range_b):
+    with pytest.raises(ValueError):
+        ctrl.preset_switches("xdut.xctrl", range_b)
+
+
 @pytest.mark.parametrize("range_b", [2, -1, 0.5, "1", None])
 def test_preset_refuses_range(range_b):
     with pytest.raises(ValueError):

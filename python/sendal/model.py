@@ -1,6 +1,5 @@
 import argparse
 import hashlib
-import math
 import re
 import resource
 import shutil
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sendal import TAPS
+from sendal import TAPS, measure
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL = ROOT / "model"
@@ -63,13 +62,7 @@ class ModelError(RuntimeError):
 def _real(name, value):
     if isinstance(value, (bool, np.bool_)):
         raise ValueError(f"{name} must be a number, not {value!r}")
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name} is {number}")
-    return number
+    return measure._number(name, value)
 
 
 def checked_params(params):
