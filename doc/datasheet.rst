@@ -73,7 +73,7 @@ Results
 
 Every figure is the worst at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss,
 1.62 V, -20 C, high resistors and capacitors; ff_hot: ff, 1.98 V, 85 C, low ones) from the
-CI run of commit a4f37c7, over both ranges, the ten mismatch samples and the three loop
+CI run of commit 91bfc5a, over both ranges, the ten mismatch samples and the three loop
 levels where the row has them. Transistor rows simulate the drawn array as extracted
 (capacitance only) with the OTA, feedback, bias and shift register as schematics with
 estimated wire loads, and the control logic as the kit's standard cells. Model rows run

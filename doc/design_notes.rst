@@ -259,7 +259,8 @@ Control logic preset by .ic
    for the same cost that ``.ic`` had on the register. The logic's nodes are now held by
    the same kind of bench switches as the register's, opening 10 ps into the run
    (``sendal.ctrl.preset_switches``). A power run at tt then took 4.6 minutes of wall time
-   on a loaded machine and gave the same 0.761991 mW.
+   on a loaded machine and gave the same 0.761991 mW, and the bench took 12.2 minutes in
+   the CI run of commit 91bfc5a.
 
 Testbenches
 -----------
@@ -452,7 +453,7 @@ Range change in the whole chain
 
 SNDR against amplitude
    ``make sndr-sweep`` ran the model with the parameters of the model bench at ss_cold,
-   the corner of the lowest SNDR, from the CI run of commit a4f37c7
+   the corner of the lowest SNDR, from the CI run of commit 91bfc5a
    (``doc/sndr_amplitude.csv``, plotted in the datasheet). SNDR rises 5 dB for every 5 dB
    of amplitude from -80 dBFS (17.4 dB) to -10 dBFS (88.4 dB), reaches 91.6 dB at
    -5 dBFS and falls to 39.5 dB at 0 dBFS, where the modulator's input passes its 0.8

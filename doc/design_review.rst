@@ -73,7 +73,7 @@ Review of the plan
        conductance below the amplifier's pole (design notes). The model bench prints
        ``sndr_db`` and ``sndr_linear_db`` (no curve) at every corner: 94.006 and 94.006 dB
        at tt, 91.870 and 91.874 dB at ss_cold, 93.868 and 93.873 dB at ff_hot (CI run of
-       commit a4f37c7).
+       commit 91bfc5a).
    * - R7
      - medium
      - About 95 ngspice runs and 260 us of whole-chain transient would take 38 to 77
@@ -181,25 +181,25 @@ Review of the second and third steps
      - A budget of 180 CPU-minutes for all simulation, decks one at a time inside a
        command bench, ``alter`` instead of ``reset``, whole-chain decks of about 24 clocks
        from a preset, and the one-tap edge run in place of the 1010 and 1100 decks.
-     - Built and met. The README's CI time table gives the minutes of every bench from
-       the last full CI run (commit bf1938e): 19 minutes of wall time on 8 cores and
-       139 CPU-minutes. Every bench of the core starts from nodesets of a solved guess,
-       since from ngspice's own guess each operating point needed gmin stepping, and the
-       array's levels are one dc sweep of a level source (design notes).
-       Commits 917f305 and 622ee8f took 125 and 106 CPU-minutes on 8 cores, and 917f305
-       took 39 minutes and 77 CPU-minutes on 2 cores (taskset).
+     - Built, and at the edge. The README's CI time table gives the minutes of every bench
+       from the last full CI run (commit 91bfc5a): 33 minutes of wall time on 8 cores and
+       181 CPU-minutes, 1 over the budget, against 170 for commit a4f37c7 with the same
+       benches. Every bench of the core starts from nodesets of a solved guess, the
+       array's levels are one dc sweep of a level source, and the edge runs simulate one
+       tap's cut of the array (design notes). Commit 917f305, before the model and the
+       control logic, took 39 minutes and 77 CPU-minutes on 2 cores (taskset).
    * - F1
      - high
      - Two or three 48-clock decks per corner and a model fault that reruns the whole model
        bench at three corners put the budget at 237 to 261 CPU-minutes.
      - Two DC decks of about 24 clocks, a lean model bench, faults budgeted at 35
        CPU-minutes, 180 in all.
-     - The transfer bench runs two 24-clock decks per corner and the edge run, 32.9
-       CPU-minutes at three corners in the last CI run against a share of 30 (25.8 and
-       29.5 in the two runs before it).
-       The model bench takes about 4 CPU-minutes a corner (edge runs 80 s, core 45 s,
+     - The transfer bench runs two 24-clock decks per corner, the edge run, the core deck
+       and the model, 42.7 minutes at three corners in the last CI run (commit 91bfc5a)
+       against a share of 30. The model bench takes about 4 CPU-minutes a corner (edge runs 80 s, core 45 s,
        sine transients 55 s, noise 13 s, model 35 s, at tt), and its fault reruns it at
-       three corners. The README gives the minutes of the last CI run.
+       three corners: 13.1 and 10.7 minutes in that run. The whole run took 181 CPU-minutes,
+       1 over the budget (README).
    * - F2
      - high
      - With sendal_taps_ctrl in every whole-chain deck and no preset, its flops leave the

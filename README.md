@@ -16,7 +16,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit a4f37c7, which ended in `SIGNOFF PASS` for both configurations, and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
+Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit 91bfc5a, which ended in `SIGNOFF PASS` for both configurations (the run of commit a4f37c7 before it gave the same figures), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
 
 - extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
 - array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`;
@@ -115,23 +115,23 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (2 whole-chain decks, the edge run, the core deck and the model per corner) | 3 | 36.2 |
-| power | 2 | 18.3 |
-| steps | 30 | 13.1 |
-| offset | 30 | 21.9 |
-| inl | 6 | 33.0 |
-| loop | 6 | 6.3 |
-| levels, noise, startup | 12 | 9.6 |
-| model (edge runs with 10 samples, core, noise, sine transients, model runs) | 3 | 11.6 |
-| logic and flow | 2 | 2.2 |
-| elements | 30 | 6.9 |
-| faults: gain (levels), flop (model bench at every corner), logic, and their set-up | 12 | 18.6 |
+| transfer (2 whole-chain decks, the edge run, the core deck and the model per corner) | 3 | 42.7 |
+| power | 2 | 12.2 |
+| steps | 30 | 15.1 |
+| offset | 30 | 27.0 |
+| inl | 6 | 30.8 |
+| loop | 6 | 5.7 |
+| levels, noise, startup | 12 | 8.5 |
+| model (edge runs with 10 samples, core, noise, sine transients, model runs) | 3 | 13.1 |
+| logic and flow | 2 | 2.5 |
+| elements | 30 | 7.9 |
+| faults: gain (levels), flop (model bench at every corner), logic, and their set-up | 12 | 20.3 |
 | netlists, extraction, DRC, LVS and the layout fault | | 0.8 |
-| all runs | 148 | 178.5 |
+| all runs | 148 | 186.6 |
 
-`make test` took 1,831 s of wall time (31 minutes) and 10,224 s of CPU, user plus system (170 minutes), against the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes; pytest took 89 s of it. The bench minutes are read from file times, so they count time spent waiting for a core too, and sum to more than the CPU. The range-toggle run of `make range-toggle` and a model sweep shared the machine during part of this run. Against the run of bf1938e (139 CPU-minutes), the model bench and its fault add about 21 minutes and logic and flow 2. The power bench doubled, from 8.0 to 18.3 minutes: its operating point goes through gmin stepping, and the 56 `.ic` nodes that preset the control logic are held at every one of those iterations (the design notes give the same cost for `.ic` on the register). Presetting the logic through bench switches, as the register is, would take most of that back; it was not done in this landing.
+`make test` took 1,989 s of wall time (33 minutes) and 10,846 s of CPU, user plus system (181 minutes); pytest took 137 s of it. That is over the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes, by 3 minutes and 1 CPU-minute. The run of commit a4f37c7 just before, with the same benches but for the preset of the control logic, took 1,831 s and 170 CPU-minutes, so the whole run now sits at the edge of the budget, within the spread that runs on this machine show. The bench minutes are read from file times, so they count time spent waiting for a core too, and sum to more than the CPU. Against the run of bf1938e (139 CPU-minutes), the model bench and its fault add about 24 minutes and logic and flow 2.5. The power bench took 12.2 minutes against 18.3 in the run of a4f37c7, which preset the control logic by `.ic`, and 8.0 before the logic joined it. The largest shares, transfer, inl and offset, are where more would have to come from.
 
-The last full run on 2 cores was made on commit 917f305, before the model and the control logic: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, took 2,362 s of wall time (39 minutes) and 77 CPU-minutes, inside CI's 120-minute stop. It has not been repeated for a4f37c7.
+The last full run on 2 cores was made on commit 917f305, before the model and the control logic: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, took 2,362 s of wall time (39 minutes) and 77 CPU-minutes, inside CI's 120-minute stop. It has not been repeated for the model and the control logic.
 
 What keeps the run short (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; whole-chain and pattern transients step at most 2 ns between edges (the edge run keeps 0.5 ns on one tap's cut of the array); command benches run their decks one at a time. Whole-chain decks peak at 1.6 GB since the control logic's cells joined them, past the plan's 1.5 GB (design notes); every other ngspice process of the command benches stayed under 0.4 GB. The power decks run under signoff, which does not record their memory.
 
