@@ -1,6 +1,8 @@
 """One tap's part of the array netlist that signoff hands a bench, as a subcircuit of its own."""
 
+import os
 import re
+from pathlib import Path
 
 RAILS = ("SUMP", "SUMN", "VREF", "VSS")
 
@@ -69,9 +71,6 @@ def tap_netlist(netlist, tap):
 def write_tap(folder, tap):
     """Writes tap's subcircuit, cut from the array that signoff hands the bench, to
     folder/tap.spice and returns its path."""
-    import os
-    from pathlib import Path
-
     path = Path(folder) / "tap.spice"
     path.write_text(tap_netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), tap))
     return path

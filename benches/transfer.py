@@ -93,9 +93,9 @@ wrdata {name}.txt vdiff q1 q32 bias_en
 
 # EDGE RUN
 
-def edge_deck(sequence, stop, models, tap_file):
+def edge_deck(sequence, stop, models, tap_file, output="edge.txt"):
     """The edge run's deck on models (decks.header), with tap_file holding the tap's own
-    part of the array (one_tap.py)."""
+    part of the array (one_tap.py), writing its currents to output."""
     history = np.concatenate(([1 - sequence[0]], sequence[:streams.EDGE_FLOPS]))
     return f"""edge run, tap {EDGE_TAP}
 {models}.include {CASES / 'edge.spice'}
@@ -146,7 +146,7 @@ tran 0.5n {stop:.6e}
 let isump = i(vsump)
 let isumn = i(vsumn)
 let q2 = v(q2)
-wrdata edge.txt isump isumn q2
+wrdata {output} isump isumn q2
 .endc
 .end
 """
@@ -159,7 +159,7 @@ def edge_skew(folder, tap_file, name="edge", sample=None):
     last = max(stop for _, stop in stretches.values()) - 1
     stop = (last + 1) * PERIOD - EDGE_LEAD + 0.02 * PERIOD
     models = decks.header(folder, sample)
-    decks.run(folder, {name: edge_deck(sequence, stop, models, tap_file).replace("edge.txt", f"{name}.txt")})
+    decks.run(folder, {name: edge_deck(sequence, stop, models, tap_file, f"{name}.txt")})
     time, isump, _, isumn, _, q2 = spicedata.read_table(folder / f"{name}.txt", 6)
 
     # Sign convention: delta_ps > 0 when the data's falling transitions reach the
