@@ -3,13 +3,13 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: setup cases layout extract run test pytest signoff crossings time-chain range-toggle sndr-sweep datasheet clean
+.PHONY: setup cases layout extract run test pytest signoff crossings time-chain range-toggle sensitivity sndr-sweep datasheet clean
 
 # SET-UP
 $(VENV)/done: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
-	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib klayout
+	$(PYTHON) -m pip install --quiet numpy scipy pytest matplotlib klayout docutils
 	touch $@
 
 setup: $(VENV)/done
@@ -50,6 +50,11 @@ crossings: setup extract
 # The whole chain with RANGE raised at a -3 dBFS peak, about 170 clocks at tt
 range-toggle: setup extract
 	signoff sim benches/outside.toml range_toggle --corner tt
+
+# The edge run's skew against the threshold of every transistor in the tap's flop and
+# drivers, each moved by its own mismatch sigma, at ss_cold
+sensitivity: setup extract
+	signoff sim benches/outside.toml sensitivity --corner ss_cold
 
 # The model's SNDR from -80 to 0 dBFS, with the parameters of the model bench at the
 # corner given (default ss_cold), from CI's run folders

@@ -54,12 +54,17 @@ def swept_drive():
 
 
 def pulse(first, period_bits, start, length):
-    """A square wave that starts at level first and leaves it for length clocks from clock start."""
+    """A square wave that starts at level first and leaves it for length clocks from clock start.
+
+    The times go out at full precision. Rounded to seven digits, edges of different taps
+    that fall together reached ngspice up to 10 fs apart, and every such pair of
+    breakpoints cut the step to 1 fs: the 1000 and 1110 transients took 2,414 time points
+    instead of 1,712.
+    """
     levels = ("0", "{vdd}") if first == 0 else ("{vdd}", "0")
     delay = start * PERIOD + SWITCH - EDGE / 2
     width = length * PERIOD - EDGE
-    return (f"pulse({levels[0]} {levels[1]} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
-            f"{width:.6e} {period_bits * PERIOD:.6e})")
+    return f"pulse({levels[0]} {levels[1]} {delay!r} {EDGE!r} {EDGE!r} {width!r} {period_bits * PERIOD!r})"
 
 
 def periodic_drive(pattern):

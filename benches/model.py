@@ -16,7 +16,7 @@ import transfer
 sys.path.insert(0, str(decks.ROOT / "python"))
 from sendal import CLOCK_HZ, FULL_SCALE, TAPS, measure, model, modulator  # noqa: E402
 
-EDGE_SEEDS = range(1, 11)
+EDGE_SEEDS = range(1, 33)
 NOISE_SEED = 1
 
 # A coherent -3 dBFS tone near 1 kHz on a prime bin of the record
@@ -44,19 +44,29 @@ def say(name, value, digits=6):
 # EDGE RUNS
 
 def edge_delta(folder):
-    """Delta = |nominal| + 3 sigma / sqrt(32) over the mismatch samples, in seconds, and
-    the common delay of the element currents."""
+    """Delta over the mismatch samples by the prediction bound of the 32-tap mean, in
+    seconds, and the common delay of the element currents. Every sample's figures go to
+    edge_samples.csv in folder."""
     tap_file = one_tap.write_tap(folder, transfer.EDGE_TAP)
     nominal = transfer.edge_skew(folder, tap_file, "edge_nominal")
-    samples = [transfer.edge_skew(folder, tap_file, f"edge_sample_{seed}", seed)["delta_ps"] for seed in EDGE_SEEDS]
-    sigma = float(np.std(samples, ddof=1))
-    delta = abs(nominal["delta_ps"]) + 3 * sigma / math.sqrt(TAPS)
+    runs = {seed: transfer.edge_skew(folder, tap_file, f"edge_sample_{seed}", seed) for seed in EDGE_SEEDS}
+    lines = ["seed,delta_ps,delay_ps,edge_bit_errors"]
+    lines += [f"{seed},{run['delta_ps']:.6g},{run['delay_ps']:.6g},{run['edge_bit_errors']}" for seed, run in runs.items()]
+    (folder / "edge_samples.csv").write_text("\n".join(lines) + "\n")
+
+    spread = measure.skew_statistics([run["delta_ps"] for run in runs.values()])
     say("edge_nominal_ps", nominal["delta_ps"], 4)
-    say("edge_sigma_ps", sigma, 4)
-    say("edge_mean_ps", float(np.mean(samples)), 4)
+    say("edge_samples", len(runs))
+    say("edge_mean_ps", spread["mean"], 4)
+    say("edge_mean_se_ps", spread["mean_se"], 4)
+    say("edge_sigma_ps", spread["sigma"], 4)
+    say("edge_kurtosis", spread["kurtosis"], 4)
+    delta = spread["delta"]
     say("delta_ps", delta, 4)
-    if nominal["edge_bit_errors"]:
-        raise RuntimeError(f"the edge run's flops lost {nominal['edge_bit_errors']} bits")
+
+    errors = {seed: run["edge_bit_errors"] for seed, run in runs.items() if run["edge_bit_errors"]}
+    if nominal["edge_bit_errors"] or errors:
+        raise RuntimeError(f"the edge run's flops lost bits: nominal {nominal['edge_bit_errors']}, samples {errors}")
     return 1e-12 * delta, 1e-12 * nominal["delay_ps"]
 
 

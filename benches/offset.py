@@ -14,9 +14,10 @@ CLOCKS = 16
 # The mismatch offset is static, and the edge terms that settle afterwards with the 330 kHz
 # pole move it by about 10 uV against the row's 10 mV, so the mean of clocks 4 to 16 is enough.
 WINDOW = (4 * PERIOD, CLOCKS * PERIOD)
-# At most 2 ns a step between the taps' edges: at tt, sample 7, the mean moved by 0.03 uV
-# against 0.5 ns steps, for two thirds of the CPU.
-STEP = "2n"
+# At most 4 ns a step between the taps' edges, where the time points crowd anyway. At tt,
+# sample 7, the mean moved by 0.03 uV from 0.5 ns to 2 ns steps, and the ten samples by at
+# most 0.05 uV from 2 ns to 4 ns, for 11 % fewer iterations.
+STEP = "4n"
 
 
 def offset_deck(nodesets):
@@ -26,6 +27,9 @@ def offset_deck(nodesets):
 .include {decks.ROOT / 'benches' / 'core.inc'}
 .include {decks.ROOT / 'tests' / 'cases' / 'taps_1010.inc'}
 {nodesets}
+* KLU factors the extracted array's matrix a quarter faster than Sparse.
+.option klu
+
 .control
 save v(outp) v(outn)
 tran {STEP} {(CLOCKS + 0.04) * PERIOD:.6e}

@@ -1,13 +1,14 @@
 """Whole chain at one corner, the edge run of one tap, and the model on the same streams.
 
-Two short whole-chain runs, one after the other, each with the shift register preset to
-the 32 bits before it, give the gain against the ideal FIR and pole. The edge run gives
-the data-direction skew at the elements. The real-number model then runs both streams with
-its parameters from this bench's own core deck and edge run, and track_pct compares the
-clock-period means. `transfer.py edge` runs the edge run alone.
+Two short whole-chain runs, one after the other in one ngspice process, each with the shift
+register preset to the 32 bits before it, give the gain against the ideal FIR and pole. The
+edge run gives the data-direction skew at the elements. The real-number model then runs
+both streams with its parameters from this bench's own core deck and edge run, and
+track_pct compares the clock-period means. `transfer.py edge` runs the edge run alone.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -64,29 +65,70 @@ cloadn outn 0 20p
 STEP = "2n"
 
 
-def deck(name, history, range_b, nodesets):
-    return f"""transfer {name}
-{decks.header()}.include {CIRCUITS / 'sendal_taps_shift.spice'}
-.include {CIRCUITS / 'sendal_taps.spice'}
-.include {CIRCUITS / 'sendal_taps_ctrl.spice'}
-.include {CASES / f'chain_{name}.spice'}
-.option klu
-.param range_b={range_b} period={{1/24.576e6}}
+# PRESETS AND LATER RUNS
+REGISTER = "xdut.xshift.x{}"
+REGISTER_SWITCH = r"(?m)^s(preset_\w+) (\S+) (vdd|0) preset 0 preset_switch on$"
 
-{chain(name)}
-{streams.preset_switches(history, "xdut.xshift.x{}")}
-* The control logic starts in play, as if its start count had ended.
-{ctrl.preset_switches("xdut.xctrl", range_b)}
-{nodesets}
-.control
-save v(outp) v(outn) v(xdut.q1) v(xdut.q32) v(xdut.bias_en)
-tran {STEP} {STOP:.6e}
+
+def register_preset(history):
+    """The register's preset as streams.preset_switches writes it, but each switch closing to
+    a level source of its own, so that alter can preset a later run."""
+    def level_source(found):
+        level, node, rail = found.groups()
+        return (f"v{level} {level} 0 {'{vdd}' if rail == 'vdd' else '0'}\n"
+                f"s{level} {node} {level} preset 0 preset_switch on")
+
+    text, count = re.subn(REGISTER_SWITCH, level_source, streams.preset_switches(history, REGISTER))
+    if count != 2 * len(history):
+        raise ValueError(f"the register preset holds {count} latches, not {2 * len(history)}")
+    return text
+
+
+def later_run(name, history, vdd):
+    """alter commands that give the stream source the stream of run name, from its case
+    file, and the register's level sources its history."""
+    pwl = re.findall(r"(?ms)^v1 OUT VSS pwl\((.*?)\)", (CASES / f"chain_{name}.spice").read_text())
+    if len(pwl) != 1:
+        raise ValueError(f"chain_{name}.spice holds {len(pwl)} stream sources, not one")
+    points = re.sub(r"\n\+", " ", pwl[0]).replace("{vdd}", repr(vdd)).split()
+    if len(points) % 2:
+        raise ValueError(f"chain_{name}.spice: the stream's pwl has an odd number of values")
+    levels = re.findall(REGISTER_SWITCH, streams.preset_switches(history, REGISTER))
+    return f"alter @v.xstream.v1[pwl] = [ {' '.join(points)} ]\n" + "".join(
+        f"alter v{level} dc = {vdd if rail == 'vdd' else 0}\n" for level, _, rail in levels)
+
+
+def deck(runs, range_b, nodesets):
+    """Both runs in one ngspice process, so that the netlist is set up once (13 s of CPU at
+    tt): the deck holds the first run's stream and preset, and alter gives the later runs
+    theirs."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    first, _, history, _ = runs[0]
+    analyses = ""
+    for index, (name, _, run_history, _) in enumerate(runs):
+        analyses += f"""{later_run(name, run_history, vdd) if index else ""}tran {STEP} {STOP:.6e}
 let vdiff = v(outp) - v(outn)
 let q1 = v(xdut.q1)
 let q32 = v(xdut.q32)
 let bias_en = v(xdut.bias_en)
 wrdata {name}.txt vdiff q1 q32 bias_en
-.endc
+"""
+    return f"""transfer {" ".join(name for name, *_ in runs)}
+{decks.header()}.include {CIRCUITS / 'sendal_taps_shift.spice'}
+.include {CIRCUITS / 'sendal_taps.spice'}
+.include {CIRCUITS / 'sendal_taps_ctrl.spice'}
+.include {CASES / f'chain_{first}.spice'}
+.option klu
+.param range_b={range_b} period={{1/24.576e6}}
+
+{chain(first)}
+{register_preset(history)}
+* The control logic starts in play, as if its start count had ended.
+{ctrl.preset_switches("xdut.xctrl", range_b)}
+{nodesets}
+.control
+save v(outp) v(outn) v(xdut.q1) v(xdut.q32) v(xdut.bias_en)
+{analyses}.endc
 .end
 """
 
@@ -204,7 +246,7 @@ def transfer(folder):
     range_b = decks.range_b(default="0")
     runs = streams.chain_runs()
     nodesets = decks.nodesets(folder, range_b, prefix="xdut.")
-    decks.run(folder, {name: deck(name, history, range_b, nodesets) for name, _, history, _ in runs})
+    decks.run(folder, {"chain": deck(runs, range_b, nodesets)})
 
     measured, ideal, errors, errors_stage1 = [], [], 0, 0
     vdd = float(os.environ["SIGNOFF_VDD"])

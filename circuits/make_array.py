@@ -26,8 +26,9 @@ def driver(side, tap):
     return [
         fet(f"drive_{side}{tap}_p", "pfet", out, gate, "VREF", "VREF", 12,
             "Ron under 1 kOhm at ss_cold with 1.2 V of drive"),
-        fet(f"drive_{side}{tap}_n", "nfet", out, gate, "VSS", "VSS", 1.5,
-            "Ron near 0.6 kOhm at ss_cold"),
+        fet(f"drive_{side}{tap}_n", "nfet", out, gate, "VSS", "VSS", 3,
+            "twice the width halves its share of the tap's edge skew under mismatch, "
+            "Ron near 0.3 kOhm at ss_cold"),
     ]
 
 

@@ -3,7 +3,7 @@
 * CLOCK BUFFER
 xclock_pre_n clock_pre CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the CLK pin
 xclock_pre_p clock_pre CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice n
-xclock_drive_n clock_line clock_pre VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 200 fF of clock line and local inverters
+xclock_drive_n clock_line clock_pre VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 240 fF of clock line and local inverters
 xclock_drive_p clock_line clock_pre VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice n
 
 * DIN INVERTER

@@ -26,7 +26,53 @@ mismatch reshapes the FIR response and adds no harmonics.
 Ports
 -----
 
-=========== ============ ==============.. list-table::
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - core, logic, OTA
+   * - VREF
+     - supply input
+     - 1.2 V
+     - driver supply and common-mode reference (VREF/2 is made on chip)
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - master bias current
+   * - DIN
+     - input
+     - VDD logic
+     - one-bit stream, launched on the falling CLK edge and taken on the rising one
+   * - CLK
+     - input
+     - VDD logic, 24.576 MHz
+     - shift-register clock
+   * - EN
+     - input
+     - VDD logic
+     - high turns the bias and the OTA on; must stay low until VDD is valid
+   * - RANGE
+     - input
+     - VDD logic
+     - low selects range A (1.28 Vpp differential), high range B (0.32 Vpp)
+   * - OUTP, OUTN
+     - output
+     - 0.6 V common mode
+     - each loaded by 10 kOhm parallel 20 pF to VSS
+
+Operation
+---------
+
+The control logic (31 cells of sky130_fd_sc_hd, every flop on the falling CLK edge) sits
+between the pins and the analog blocks and holds the IP in one of four states.
+
+.. list-table::
    :header-rows: 1
 
    * - State

@@ -184,6 +184,168 @@ Coupling capacitance and the matrix
    full extraction gave 1.138 mV and the split one 1.121 mV, and the run took 148 s and
    87 s of CPU with KLU. The element_steps row is judged on Magic's extraction as it is.
 
+Edge skew under mismatch
+------------------------
+
+Every figure in this section comes from the edge run (tap 16's flop as schematic, its
+drivers and elements cut from the extracted array) with mismatch seeds 1 to 32, the seeds
+of the model bench. Where the model bench made it, it says so; the rest are scratch runs
+of the same decks.
+
+Spread of the flop as landed
+   With 32 samples the flop and drivers of commit 43ec5ff read the spread below (model
+   bench at ss_cold, scratch runs at tt and ff_hot). Delta is the prediction bound of the
+   32-tap mean, ``|mean| + 3 sigma sqrt(1/32 + 1/N)``. With 24.5 ps the model gave
+   81.2 dB at ss_cold, under the 86 dB of the sndr row.
+
+   =========  =========  ========  ==========
+   Corner     sigma      mean      Delta
+   =========  =========  ========  ==========
+   tt         10.46 ps   +3.03 ps  10.88 ps
+   ss_cold    22.97 ps   +7.30 ps  24.53 ps
+   ff_hot     6.20 ps    +1.71 ps  6.36 ps
+   =========  =========  ========  ==========
+
+Mismatch in the kit's models
+   In the kit's continuous models (``models_fet.spice`` under ``$PDK_ROOT``), nfet_01v8
+   and pfet_01v8 draw a threshold shift (delvto) and nothing else, because their voff,
+   nfactor and toxe terms are commented out. The NMOS multiplies its whole threshold
+   term, the mismatch with it, by the geometry factor (0.008·8/L + 0.992)(0.035·7/W +
+   0.965)(0.056/(W·L) + 0.999), which is 4.1 at W = 0.42 um and L = 0.15 um. A minimum
+   NMOS therefore has a threshold sigma of 55 mV against 13 mV from the slope alone, and
+   30 seeds of one such device read 66 mV. A source in series with the gate reproduces
+   this mismatch in full, and area buys an NMOS more than 1/sqrt(W·L).
+
+Sensitivity run
+   ``make sensitivity`` runs ``benches/sensitivity.py`` at ss_cold. It moves the
+   threshold of each of the flop's 36 transistors and the tap's 4 driver devices by plus
+   and minus its own sigma (the kit's expression above, each driver finger drawn alone)
+   through a gate source, in one ngspice process with ``alter``, and ranks
+   ``sigma_i = |Delta(+) - Delta(-)| / 2``. The landed flop's leading devices at ss_cold:
+
+   ==================  ==========  =========  =========  =======
+   Device              W (um)      sigma Vt   sigma_i    share
+   ==================  ==========  =========  =========  =======
+   out_n_q             0.84        24.3 mV    9.15 ps    18.4 %
+   out_n_qb            0.84        24.3 mV    8.96 ps    17.6 %
+   slave_pass_p_q      0.42        23.3 mV    8.33 ps    15.2 %
+   slave_pass_p_qb     0.42        23.3 mV    7.78 ps    13.3 %
+   out_p_q             1.68        11.7 mV    5.34 ps    6.3 %
+   slave_pass_n_qb     0.42        55.5 mV    4.66 ps    4.8 %
+   slave_pass_n_q      0.42        55.5 mV    4.64 ps    4.7 %
+   driver_n_q          2 x 0.75    19.4 mV    4.55 ps    4.5 %
+   driver_n_qb         2 x 0.75    19.4 mV    4.39 ps    4.2 %
+   out_p_qb            1.68        11.7 mV    4.38 ps    4.2 %
+   ==================  ==========  =========  =========  =======
+
+   The root sum of squares is 21.4 ps, inside the 90 % interval of the 32-sample sigma
+   (19.1 to 29.2 ps around 23.0 ps), as it should be with a threshold-only mismatch. No
+   group had to be confirmed on its own, and the attempts below enlarge the leading
+   groups and confirm them by 32-sample runs. The output inverters and the slave PMOS
+   passes carry 75 % of the variance at ss_cold. At tt (RSS 9.7 ps) the output NMOS alone
+   carry 55 %. The clock inverters stay under 0.3 ps, because they are shared by both
+   halves. Devices that barely matter move the skew the same way at plus and minus sigma,
+   by up to 1.5 ps at ss_cold, which is the edge run's numerical floor.
+
+   On the built flop and drivers the same run gives an RSS of 4.58 ps at ss_cold, against
+   the model bench's 32-sample sigma of 4.62 ps on the same netlists (interval 3.8 to
+   5.9 ps). It is now led by the driver PMOS (1.78 and 1.77 ps), the slave PMOS passes
+   (1.58 and 1.41 ps) and the output inverters (1.06 to 1.25 ps each), with no device
+   above 16 % of the variance.
+
+Attempts to narrow the spread
+   Every attempt was run with 32 samples at each corner. Sizes are the NMOS and PMOS
+   widths in um at L = 0.15 um. The power column gives the VDD power of one flop in the
+   edge run's 1010 stretch at tt (the mean of its three flops, scratch), and the power
+   bench's total at tt where it was run (0.762 mW and 0.111 mW of register as landed).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 36 16 16 18
+
+      * - Attempt
+        - Change
+        - sigma (ps), tt / ss_cold / ff_hot
+        - mean (ps), tt / ss_cold / ff_hot
+        - Power
+      * - landed
+        - minimum master and slave, output inverter 0.84/1.68, local clocks 0.42/0.84
+        - 10.46 / 22.97 / 6.20
+        - +3.03 / +7.30 / +1.71
+        - 2.99 uW a flop, 0.762 mW
+      * - 1, sizing
+        - the ranked devices: master inverter 1.0/2.0, slave pass 1.0/1.0, output
+          inverter 2.0/4.0, local clocks 1.0/2.0
+        - 3.69 / 7.72 / 2.37
+        - +1.19 / +2.61 / +0.68
+        - 4.43 uW a flop
+      * - 2, sizing
+        - master inverter 1.5/3.0, slave pass 1.5/2.0, output inverter 2.0/4.0, local
+          clocks 0.7/1.4
+        - 3.30 / 6.39 / 2.18
+        - +1.10 / +2.12 / +0.77
+        - 4.79 uW a flop
+      * - 3, topology
+        - a retiming latch per tap on a shared clock: per half a clocked inverter
+          (stacks of 1.5/3.0) that is transparent while CLK is low, a weak cross-coupled
+          keeper between the halves, and one clock buffer of 20/40 for both phases; the
+          landed flop ahead of it
+        - 5.42 / 9.35 / 3.84
+        - -1.80 / -3.17 / -1.25
+        - not measured; the two clock lines carry about 0.7 pF, near 56 uW at tt
+      * - 4, topology
+        - each half's slave node drives its VREF driver directly and a minimum inverter
+          feeds the next stage; master inverter 3.0/6.0, slave pass 3.0/3.0
+        - 3.65 / 6.69 / 2.37
+        - +1.32 / +2.58 / +0.78
+        - not measured
+      * - 5, sizing
+        - attempt 2 with the driver NMOS at 2 x 1.5 um in the array
+        - 2.57 / 5.45 / 1.60
+        - +0.75 / +1.43 / +0.50
+        - 4.79 uW a flop, 0.817 mW
+      * - 6, sizing
+        - attempt 5 with the master inverter 1.8/3.6 and the slave pass 1.8/2.5
+        - 2.38 / 4.92 / 1.48
+        - +0.68 / +1.15 / +0.45
+        - 5.10 uW a flop, 0.826 mW
+      * - 7, built
+        - attempt 6 with the output inverter 2.5/5.0
+        - 2.20 / 4.59 / 1.32
+        - +0.62 / +1.10 / +0.43
+        - 5.34 uW a flop, 0.831 mW (0.178 mW of register)
+
+   - Attempt 1 sized what the ranking named and cut the spread at ss_cold threefold.
+     Attempt 2 went further on the flop and saturated near 6.4 ps, because its
+     sensitivity run put the driver NMOS first (2.6 and 2.4 ps), where no flop size
+     reaches: two fingers of 0.75 um carry 19.4 mV each.
+   - The retiming latch of attempt 3 was worse than the flop. Its stacks, sized for about
+     the flop's power, charge the 25 fF of driver gates in about 190 ps at ss_cold, the
+     two data directions fire on different clock phases, and the keeper fights every
+     transition. With a buffer of 6/12 um its shared clock edges took 240 to 280 ps, and
+     sigma at ss_cold was 11.4 ps. A latch that beats the sized flop needs stacks and a
+     clock buffer several times larger, whose clock lines alone take most of the power
+     margin.
+   - Driving the VREF drivers from the slave node (attempt 4) takes the output inverter
+     out of the path but leaves the slave pass to charge the driver gates, so the pass's
+     spread grows in its place.
+   - Attempt 5 widened the driver NMOS in the drawn array (``layout/sendal_taps_array.py``,
+     NMOS fingers of 1.5 um, the array 0.75 um taller), which brings its threshold sigma
+     to 10 mV and its share to under 5 %. Attempts 6 and 7 widened the master inverter,
+     slave pass and output inverter once more, inside 0.85 mW at tt, and attempt 7 is
+     what the project now holds. On the extracted array the model bench reads sigma of
+     2.24, 4.62 and 1.38 ps (README); the table's figures are the scratch runs, whose tap
+     cut had the wider NMOS written into the landed extraction.
+   - The samples' mean is positive in every attempt and at every corner, about a fifth to
+     a third of sigma. Seeds 1 to 32 give every device the same draw in every attempt, so
+     these means are not independent, and the sensitivity run cannot tell a second-order
+     bias from its numerical floor. The bound counts the mean in full.
+   - The built design keeps zero bit errors in every sample. On attempt 6, the edge run
+     at the eight crossings of ``make crossings`` (nominal) gave skews of -0.42 to
+     +0.13 ps with no bit error, and 32 scratch samples read sigma 4.69, 3.34, 2.00 and
+     1.82 ps and means +1.17, +0.70, +0.39 and +0.33 ps at sf_cold, fs_cold, sf_hot and
+     fs_hot.
+
 Real-number model
 -----------------
 
@@ -219,19 +381,9 @@ Third harmonic of the model three times short
       when the match misses.
 
 Edge skew of the mismatch samples
-   The edge run's ten mismatch samples gave a sigma of 4.93, 10.19 and 3.81 ps at tt,
-   ss_cold and ff_hot, so Delta, the nominal skew's magnitude plus 3 sigma / sqrt(32), is 2.70, 5.65 and
-   2.07 ps and the model's SNDR 94.0, 91.9 and 93.9 dB. The samples' own mean was +3.9,
-   +9.3 and +2.0 ps, positive at every corner and 2.9 standard errors from zero at
-   ss_cold, while the nominal skew is under 0.3 ps. Delta built on that mean would be
-   14.7 ps at ss_cold, and the model with the ss_cold parameters and that Delta gives
-   85.4 dB (a scratch run, against 91.9 dB with the bench's Delta), under the 86 dB of
-   the specification. The bench keeps the plan's definition and prints the samples' mean
-   beside it. One attempt to narrow the spread, both output inverters of the flop at
-   twice the width, raised sigma to 15.3 ps at ss_cold (scratch edge runs), so the spread
-   does not come from the drivers' input slew, and the flop was left as it is. This is
-   the largest open risk of the design: the minimum-size slave pass gates and inverters
-   of the flop's two halves are the next suspects.
+   With ten mismatch samples the model bench read a sigma of one tap's skew of 10.2 ps
+   at ss_cold, half of what 32 samples show. The spread, its cause and the resized flop
+   and drivers are in "Edge skew under mismatch" below.
 
 Edge run on one tap's cut of the array
    With ten mismatch samples at each corner, the edge run on the whole extracted array

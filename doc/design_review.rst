@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. Each finding below was shown with a failing case, and the plan
 carries its fix. A second reading of the plan added the cases C1 to C4, and a review of
-the second and third steps of the plan added G1 and F1 to F5. This table keeps
+the second and third steps of the plan added G1 and F1 to F5, and the review of the
+third step's landing and of the plan's steps 4 and 5 added H1 to H3 and J1 to J5. This table keeps
 the state of each finding in the project and the run that covers it. Where the covering
 part is not built yet, the finding says so and its part stands in ``signoff/pending``.
 
@@ -240,3 +241,85 @@ Review of the second and third steps
      - Built. The model bench prints both HD3 figures, the drop and the floor at every
        corner; at tt the transistors' HD3 fell 33.3 dB 20 dB lower and the floor lies at
        -163.4 dBc.
+
+
+Review of the third step's landing
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and state
+   * - H1
+     - high
+     - The model bench's ten seeds read sigma of one tap's skew at 10.2 ps at ss_cold,
+       where forty more read 23.6 ps, and the model with the spread of 50 seeds gives
+       87.2 dB, or 84.0 dB with the samples' mean counted.
+     - 32 samples at every corner, every sample's skew recorded, Delta by the prediction
+       bound of J1, the flop and drivers resized for sigma of 5.5 ps or less.
+     - Built. The model bench draws seeds 1 to 32 at every corner, writes
+       ``edge_samples.csv`` to its run folder and prints the nominal skew, mean, its
+       standard error, sigma, kurtosis and Delta. On the landed flop it read 22.97 ps at
+       ss_cold (Delta 24.5 ps, 81.2 dB). The resized flop and drivers (design notes, "Edge
+       skew under mismatch") give the sigma, Delta and SNDR in the README's table from
+       the CI run.
+   * - H2
+     - low
+     - The datasheet's Ports table did not render, because its simple table ran into
+       the state table's directive.
+     - Ports restored as a list table, and a test renders the documents.
+     - Built. tests/test_docs.py renders every document in doc/ with docutils, fails on
+       any warning, and checks the Ports table for every port. The broken form raised only
+       an INFO message in docutils, so the table check is the one that catches it.
+   * - H3
+     - low
+     - doc/sndr_amplitude.csv named an absolute path of the machine that wrote it.
+     - The sweep names its source run by its path in the project and the commit.
+     - Built. ``benches/sndr_sweep.py`` refuses a run folder outside the project and a
+       tree whose commit git cannot tell, and tests/test_sndr_sweep.py reads the header.
+   * - J1
+     - high
+     - Delta as the nominal plus 3 sigma / sqrt(32), with a switch to the mean at three
+       standard errors, misses a real bias of 6 ps at sigma 21.6 ps and jumps when the
+       switch fires.
+     - ``Delta = |mean| + 3 sigma sqrt(1/32 + 1/N)``, with no switch.
+     - Built (``sendal.measure.skew_statistics``, with tests of a known set, both signs
+       and garbled input). At N = 32 it is ``|mean| + 0.75 sigma``.
+   * - J2
+     - high
+     - A gate source reproduces only vth0, while the kit's mismatch was said to move voff,
+       nfactor and toxe too, and a 20 % agreement test lies inside the Monte Carlo's own
+       scatter.
+     - sigma Vt from the kit's own expression, agreement judged against the 90 % interval
+       of the 32-sample sigma, the leading groups confirmed by 32-sample runs.
+     - Built (``make sensitivity``). The kit's continuous models on this machine carry
+       only a threshold term for nfet_01v8 and pfet_01v8, with a geometry factor on the
+       NMOS, and the bench uses that expression. The RSS read 21.4 ps against 23.0 ps on
+       the landed flop and 5.19 ps against 4.97 ps on the built one, both inside the
+       interval. Six attempts with the leading groups enlarged are in the design notes.
+   * - J3
+     - high
+     - Stage k drawn under tap k runs 62 tracks along the array and couples each Q and QB
+       to other stages' data.
+     - Stage s drives the driver pair at physical slot s.
+     - Not built. It belongs to drawing the shift register, the plan's fifth step.
+   * - J4
+     - medium
+     - Once the register is drawn, the planted flop fault in its schematic moves nothing
+       or breaks LVS.
+     - The fault becomes a layout slip in the register's script.
+     - Not built. It belongs to drawing the shift register. Until then the fault patches
+       the flop's schematic (the QB output NMOS at 1 um against 2 um), and it still fails
+       the sndr row.
+   * - J5
+     - high
+     - 32 edge samples add about 15 CPU-minutes to a run that already stood at 181.
+     - The added minutes paid for in the largest shares, never by fewer samples or
+       corners.
+     - Built. The README's CI time table gives the minutes of every bench and the whole
+       run's CPU from the CI run that lands this.

@@ -29,12 +29,12 @@ ROW = UNIT_LENGTH + 0.21
 ROWS = HALF_UNITS + 2   # a dummy unit caps each column top and bottom
 
 # VERTICAL PLAN
-Y_JOG = 9.5
-Y_SUMP = 10.3
-Y_SUMN = 11.5
+Y_JOG = 10.25
+Y_SUMP = 11.05
+Y_SUMN = 12.25
 BUS_HEIGHT = 0.7
-Y_LINE_END = 10.0       # every column line reaches below both buses
-Y_BLOCK = 13.3
+Y_LINE_END = 10.75      # every column line reaches below both buses
+Y_BLOCK = 14.05
 Y_TOP = Y_BLOCK + ROWS * ROW - 0.21
 TRACK_PITCH = 0.5
 TRACK_HEIGHT = 0.32
@@ -167,15 +167,15 @@ def element_wiring(drawing, element):
 
 # DRIVERS
 # Each driver is an inverter on VREF with two gate fingers shared by the PMOS (2 x 6 um) and the
-# NMOS (2 x 0.75 um), the drain between them. Substrate taps stand between neighbouring NMOS,
+# NMOS (2 x 1.5 um), the drain between them. Substrate taps stand between neighbouring NMOS,
 # and the gate contact is on the bottom edge.
 FINGERS = (-0.24, 0.24)
 CONTACTS = (-0.48, 0.0, 0.48)
-NMOS = (1.0, 1.75)
-PMOS = (2.3, 8.3)
-NTAP = (8.65, 9.15)
+NMOS = (1.0, 2.5)
+PMOS = (3.05, 9.05)
+NTAP = (9.4, 9.9)
 VSS_RAIL = (1.1, 1.65)
-VREF_RAIL = (8.6, 9.2)
+VREF_RAIL = (9.35, 9.95)
 
 
 def contact_strip(drawing, x, y0, y1, metal):
@@ -227,10 +227,9 @@ def driver(drawing, u, gate):
 
 
 def substrate_tap(drawing, x):
-    drawing.box("tap", x - 0.205, 0.9, x + 0.205, 1.85)
+    drawing.box("tap", x - 0.205, NMOS[0] - 0.1, x + 0.205, NMOS[1] + 0.1)
     drawing.box("psdm", x - 0.34, 0.775, x + 0.34, PMOS[0] - 0.125)
-    for y in (1.205, 1.545):
-        drawing.licon(x, y)
+    contact_strip(drawing, x, *NMOS, metal=False)
     drawing.box("li1", x - 0.705, NMOS[0] + 0.04, x + 0.705, NMOS[1] - 0.04)
     drawing.mcon(x, 1.375)
     drawing.box("met1", x - 0.16, 1.12, x + 0.16, 1.63)
@@ -247,21 +246,21 @@ def driver_row(drawing, elements):
         substrate_tap(drawing, column_x(u))
 
     # wells, taps and rails
-    drawing.box("nwell", left - 0.4, 2.1, right + 0.4, 9.4)
-    drawing.box("psdm", left - 0.3, PMOS[0] - 0.125, right + 0.3, 8.5)
-    drawing.box("nsdm", left - 0.3, 8.5, right + 0.3, 9.3)
+    drawing.box("nwell", left - 0.4, PMOS[0] - 0.2, right + 0.4, NTAP[1] + 0.25)
+    drawing.box("psdm", left - 0.3, PMOS[0] - 0.125, right + 0.3, PMOS[1] + 0.2)
+    drawing.box("nsdm", left - 0.3, PMOS[1] + 0.2, right + 0.3, NTAP[1] + 0.15)
     drawing.box("tap", left - 0.2, NTAP[0], right + 0.2, NTAP[1])
     drawing.box("li1", left - 0.2, NTAP[0], right + 0.2, NTAP[1])
     x = left
     while x < right:
-        drawing.licon(x, 8.9)
+        drawing.licon(x, sum(NTAP) / 2)
         x += 0.55
     drawing.box("met2", -X_STRAP - STRAP_WIDTH, VSS_RAIL[0], X_STRAP + STRAP_WIDTH, VSS_RAIL[1])
     drawing.box("met2", left - 0.2, VREF_RAIL[0], right + 0.2, VREF_RAIL[1])
     drawing.box("met3", left - 0.2, VREF_RAIL[0], right + 0.2, VREF_RAIL[1])
     x = left + 0.5
     while x < right - 0.3:
-        drawing.box("via2", x - 0.1, 8.8, x + 0.1, 9.0)
+        drawing.box("via2", x - 0.1, VREF_RAIL[0] + 0.2, x + 0.1, VREF_RAIL[1] - 0.2)
         x += 1.1
     drawing.label("met2_label", "VSS", -X_STRAP + 1.0, sum(VSS_RAIL) / 2)
     drawing.label("met2_label", "VREF", left + 0.2, sum(VREF_RAIL) / 2)
@@ -311,7 +310,7 @@ def decoupling(drawing):
         drawing.box("met4", x - 2.0, VREF_RAIL[0], x + 2.0, middle + MIM_GAP / 2 + 1.0)
         for k in range(8):
             xv = x - 1.75 + 0.5 * k
-            drawing.box("via3", xv - 0.1, 8.8, xv + 0.1, 9.0)
+            drawing.box("via3", xv - 0.1, VREF_RAIL[0] + 0.2, xv + 0.1, VREF_RAIL[1] - 0.2)
 
 
 def draw():

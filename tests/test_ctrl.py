@@ -125,7 +125,7 @@ def test_preset_switches_hold_the_preset_levels(range_b):
     text = ctrl.preset_switches("xdut.xctrl", range_b)
     sources = dict(re.findall(r"(?m)^vctrl_level\d+ (ctrl_level\d+) 0 (\S+)$", text))
     held = {node: sources[source] for node, source in
-            re.findall(r"(?m)^sctrl\d+ (\S+) (ctrl_level\d+) ctrl_preset 0 ctrl_preset_switch$", text)}
+            re.findall(r"(?m)^sctrl\d+ (\S+) (ctrl_level\d+) ctrl_preset 0 ctrl_preset_switch on$", text)}
     assert held == ic_values(ctrl.preset_play("xdut.xctrl", range_b))
     assert "vctrl_preset ctrl_preset 0 pwl(0 1 10p 0)" in text
 

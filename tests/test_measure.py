@@ -7,7 +7,8 @@ from sendal import CLOCK_HZ, PERIOD, TAPS
 from sendal.measure import (band_rms, bit_errors, data_skew, gain_db_at, gain_error_pct, hd3_dbc, hd3_floor_dbc,
                             ideal_output, inl_pct, integrated_noise_uv, level_gain_error_pct, loop_gain_tian,
                             offset_mv, oob_rejection_db, period_means, phase_margin, sample_levels, sndr_band,
-                            sndr_db, step_delays, step_error_pct, tap_levels, track_pct, window_mean)
+                            sndr_db, skew_statistics, step_delays, step_error_pct, tap_levels, track_pct,
+                            window_mean)
 from sendal.streams import CASES, read_bits
 
 SPAN_A = 1.28
@@ -324,6 +325,37 @@ def test_data_skew_sign_and_size():
     assert data_skew(delay_q, delay_qb, rising) == pytest.approx(3e-12, abs=1e-18)
     assert data_skew(delay_q, delay_qb, ~rising) == pytest.approx(-3e-12, abs=1e-18)
     assert data_skew(delay_qb, delay_q, rising) == pytest.approx(3e-12, abs=1e-18)
+
+
+def test_skew_statistics_known_set():
+    # mean 2, sample sigma 4 exactly, and a kurtosis of 1 for two equal halves
+    samples = np.array([-2.0, 6.0] * 16 + [2.0, 2.0])
+    figures = skew_statistics(samples[:32])
+    assert figures["mean"] == pytest.approx(2.0)
+    assert figures["sigma"] == pytest.approx(4.0 * math.sqrt(32 / 31))
+    assert figures["mean_se"] == pytest.approx(figures["sigma"] / math.sqrt(32))
+    assert figures["kurtosis"] == pytest.approx(1.0)
+    assert figures["delta"] == pytest.approx(2.0 + 0.75 * figures["sigma"])
+
+
+def test_skew_statistics_takes_the_size_of_the_mean():
+    rng = np.random.default_rng(3)
+    samples = rng.normal(5.0, 2.0, 40)
+    plus, minus = skew_statistics(samples), skew_statistics(-samples)
+    assert minus["mean"] == pytest.approx(-plus["mean"])
+    assert minus["delta"] == pytest.approx(plus["delta"])
+    assert plus["delta"] == pytest.approx(abs(np.mean(samples)) + 3 * np.std(samples, ddof=1) * math.sqrt(1 / 32 + 1 / 40))
+
+
+def test_skew_statistics_normal_kurtosis():
+    samples = np.random.default_rng(5).normal(0.0, 1.0, 200000)
+    assert skew_statistics(samples)["kurtosis"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("samples", [[1.0, 2.0], [1.0, math.nan, 2.0], ["a", "b", "c"], [[1.0, 2.0, 3.0]]])
+def test_skew_statistics_garbled(samples):
+    with pytest.raises(ValueError):
+        skew_statistics(samples)
 
 
 def test_data_skew_weights_each_direction_alike():

@@ -101,9 +101,9 @@ def test_idle_preset_holds_the_history():
     for stage in range(1, TAPS + 1):
         high = history[-stage] == 1
         assert switches[2 * stage - 2] == (f"spreset_q{stage} xshift.x{stage}.slave_q "
-                                           f"{'0' if high else 'vdd_shift'} preset 0 preset_switch")
+                                           f"{'0' if high else 'vdd_shift'} preset 0 preset_switch on")
         assert switches[2 * stage - 1] == (f"spreset_qb{stage} xshift.x{stage}.slave_qb "
-                                           f"{'vdd_shift' if high else '0'} preset 0 preset_switch")
+                                           f"{'vdd_shift' if high else '0'} preset 0 preset_switch on")
 
 
 def test_preset_puts_the_newest_bit_in_stage_1():

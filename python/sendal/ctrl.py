@@ -232,7 +232,7 @@ def preset_switches(instance, range_b, netlist=CIRCUIT, supply="{vdd}"):
 
     ngspice holds every .ic node at each Newton iteration of the operating point, and the
     56 nodes of the logic doubled the power bench's time; the register's preset uses the
-    same switches for the same reason.
+    same switches for the same reason. Each switch starts on, as the register's do.
     """
     pairs = re.findall(r"v\(([^)]+)\)=(\S+)", preset_play(instance, range_b, netlist, supply))
     if not pairs:
@@ -241,7 +241,7 @@ def preset_switches(instance, range_b, netlist=CIRCUIT, supply="{vdd}"):
     lines = [".model ctrl_preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
              "vctrl_preset ctrl_preset 0 pwl(0 1 10p 0)"]
     lines += [f"vctrl_level{k} ctrl_level{k} 0 {level}" for k, level in enumerate(levels)]
-    lines += [f"sctrl{k} {node} ctrl_level{levels.index(level)} ctrl_preset 0 ctrl_preset_switch"
+    lines += [f"sctrl{k} {node} ctrl_level{levels.index(level)} ctrl_preset 0 ctrl_preset_switch on"
               for k, (node, level) in enumerate(pairs)]
     return "\n".join(lines) + "\n"
 

@@ -273,6 +273,27 @@ def data_skew(delay_q, delay_qb, rising):
     return float(np.mean(total[~rising]) - np.mean(total[rising]))
 
 
+def skew_statistics(samples, taps=TAPS):
+    """Spread of one tap's skew over mismatch samples, and the die's Delta.
+
+    A die averages the skews of its taps, so its Delta is the population mean plus the
+    mean of taps independent draws. With the mean estimated from the N samples, three
+    sigma of that is the prediction bound |mean| + 3 sigma sqrt(1/taps + 1/N).
+    Kurtosis is Pearson's, 3 for a normal spread.
+    """
+    samples = _vector("samples", samples, 3)
+    taps = _number("taps", taps)
+    if taps < 1:
+        raise ValueError("taps must be at least 1")
+    mean = float(np.mean(samples))
+    sigma = float(np.std(samples, ddof=1))
+    deviation = samples - mean
+    spread = float(np.mean(deviation ** 2))
+    kurtosis = float(np.mean(deviation ** 4) / spread ** 2) if spread > 0.0 else math.nan
+    return {"mean": mean, "sigma": sigma, "mean_se": sigma / math.sqrt(samples.size), "kurtosis": kurtosis,
+            "delta": abs(mean) + 3 * sigma * math.sqrt(1 / taps + 1 / samples.size)}
+
+
 # LOOP STABILITY
 
 

@@ -78,14 +78,17 @@ def preset_switches(history, flop, supply="vdd"):
     The whole-chain decks preset the register with these rather than with .ic. ngspice
     clears the matrix row of every .ic node at every Newton iteration of the operating
     point, and with 128 such nodes the operating point alone took 14 minutes of CPU at tt.
+    Each switch starts on, because ngspice holds a switch in its initial state through the
+    first Newton phase, and latches left free there sent the operating point into gmin
+    stepping.
     """
     lines = [".model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
              "vpreset preset 0 pwl(0 1 10p 0)"]
     for stage in range(1, len(history) + 1):
         high = history[-stage] == 1
         low_rail, high_rail = ("0", supply) if high else (supply, "0")
-        lines.append(f"spreset_q{stage} {flop.format(stage)}.slave_q {low_rail} preset 0 preset_switch")
-        lines.append(f"spreset_qb{stage} {flop.format(stage)}.slave_qb {high_rail} preset 0 preset_switch")
+        lines.append(f"spreset_q{stage} {flop.format(stage)}.slave_q {low_rail} preset 0 preset_switch on")
+        lines.append(f"spreset_qb{stage} {flop.format(stage)}.slave_qb {high_rail} preset 0 preset_switch on")
     return "\n".join(lines) + "\n"
 
 
