@@ -119,7 +119,7 @@ Results
 
 Every figure is the worst at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss,
 1.62 V, -20 C, high resistors and capacitors; ff_hot: ff, 1.98 V, 85 C, low ones) from the
-CI run of commit 91bfc5a, over both ranges, the ten mismatch samples and the three loop
+CI run of commit 4e5f38e, over both ranges, the mismatch samples and the three loop
 levels where the row has them. Transistor rows simulate the drawn array as extracted
 (capacitance only) with the OTA, feedback, bias and shift register as schematics with
 estimated wire loads, and the control logic as the kit's standard cells. Model rows run
@@ -138,38 +138,38 @@ transistors at the same corner.
    * - function (DC gain error, range A)
      - transfer
      - at most 3 %
-     - 0.148 %
-     - 2.85 %
+     - 0.113 %
+     - 2.89 %
      - ss_cold, extracted array
    * - power, idle, both ranges
      - power
      - at most 1.0 mW
-     - 0.762 mW
-     - 0.238 mW
+     - 0.831 mW
+     - 0.169 mW
      - tt, extracted array
    * - offset, 10 samples
      - offset
      - at most 10 mV
-     - 2.55 mV
-     - 7.45 mV
-     - ss_cold, extracted array
+     - 2.35 mV
+     - 7.65 mV
+     - ff_hot, extracted array
    * - steps, 10 samples
      - steps
      - at most 1 %
-     - 0.409 %
-     - 0.591 %
+     - 0.366 %
+     - 0.634 %
      - ss_cold, extracted array
    * - element_steps, 10 samples
      - elements
      - at most 1 %
-     - 0.409 %
-     - 0.591 %
+     - 0.366 %
+     - 0.634 %
      - ss_cold, array alone
    * - gain, both ranges
      - levels
      - at most 3 %
-     - 0.611 %
-     - 2.39 %
+     - 0.647 %
+     - 2.35 %
      - ss_cold range B, extracted array
    * - inl, both ranges
      - inl
@@ -204,8 +204,8 @@ transistors at the same corner.
    * - sndr, -3 dBFS, range A
      - model
      - at least 86 dB
-     - 91.87 dB
-     - 5.87 dB
+     - 92.92 dB
+     - 6.92 dB
      - ss_cold, model
    * - model_track
      - transfer
@@ -216,8 +216,8 @@ transistors at the same corner.
    * - sndr_stretch (stretch)
      - model
      - at least 92 dB
-     - 91.87 dB
-     - -0.13 dB
+     - 92.92 dB
+     - 0.92 dB
      - ss_cold, model
    * - oob, range A (stretch)
      - model
@@ -256,24 +256,25 @@ transistors at the same corner.
      - 
      - stock flow
 
-The stretch SNDR of 92 dB is met at tt (94.01 dB) and ff_hot (93.87 dB) and missed by
-0.13 dB at ss_cold. The out-of-band rejection in range B, printed by the model bench
-beside the row, is 24.2, 25.2 and 23.3 dB at tt, ss_cold and ff_hot, below the 25 dB that
-range A's row asks, because range B's feedback pole sits at 1.3 MHz.
+The stretch SNDR of 92 dB is met at every corner, with 0.92 dB to spare at ss_cold. The
+out-of-band rejection in range B, printed by the model bench beside the row, is 24.2,
+25.2 and 23.3 dB at tt, ss_cold and ff_hot, below the 25 dB that range A's row asks,
+because range B's feedback pole sits at 1.3 MHz.
 
 What the SNDR rests on, at tt, ss_cold and ff_hot (model bench):
 
-- data-direction skew Delta of 2.70, 5.65 and 2.07 ps, the nominal skew plus three sigma of
-  the 32-tap mean over ten mismatch samples of the edge run;
+- data-direction skew Delta of 2.21, 4.51 and 1.38 ps, the prediction bound
+  ``|mean| + 3 sigma sqrt(1/32 + 1/N)`` of the 32-tap mean over N = 32 mismatch samples of
+  the edge run, whose sigma is 2.24, 4.62 and 1.38 ps and mean +0.53, +1.04 and
+  +0.35 ps;
 - output noise of 5.53, 5.16 and 5.92 uV from 20 Hz to 20 kHz at the corner's temperature;
-- HD3 at 0 dBFS near 6.7 kHz of -111.4, -102.2 and -100.8 dBc in the model against
+- HD3 at 0 dBFS near 6.7 kHz of -111.4, -102.2 and -100.9 dBc in the model against
   -110.1, -102.0 and -100.0 dBc in a transient of the unclocked transistor core;
 - an FFT of 2^20 clock-period means with a Blackman-Harris window, the record's mean
   removed, and the band from 93.75 Hz to 20 kHz.
 
-The mismatch samples' mean skew is positive at every corner (+9.3 ps at ss_cold). A Delta
-taken on that mean would be 14.7 ps at ss_cold, where the model gives 85.4 dB. See the
-design notes under "Edge skew of the mismatch samples".
+The edge skew's spread, its sources and the sizing of the flop and drivers are in the
+design notes under "Edge skew under mismatch".
 
 Estimates and limits of the models
 ----------------------------------

@@ -340,11 +340,14 @@ Attempts to narrow the spread
      a third of sigma. Seeds 1 to 32 give every device the same draw in every attempt, so
      these means are not independent, and the sensitivity run cannot tell a second-order
      bias from its numerical floor. The bound counts the mean in full.
-   - The built design keeps zero bit errors in every sample. On attempt 6, the edge run
-     at the eight crossings of ``make crossings`` (nominal) gave skews of -0.42 to
-     +0.13 ps with no bit error, and 32 scratch samples read sigma 4.69, 3.34, 2.00 and
-     1.82 ps and means +1.17, +0.70, +0.39 and +0.33 ps at sf_cold, fs_cold, sf_hot and
-     fs_hot.
+   - The built design keeps zero bit errors in every sample. Its transfer bench at the
+     fast crossings ff_hot_lv, fs_hot, sf_hot and ff_passive_high (``signoff sim
+     benches/crossings.toml transfer``, where hold is tightest) gave zero bit errors at
+     stage 1 and stage 32, gain errors of 0.075 to 0.108 % and nominal skews of -0.53 to
+     +0.16 ps. With 32 scratch samples at sf_cold, fs_cold, sf_hot and fs_hot sigma read
+     4.48, 3.00, 1.79 and 1.61 ps and the mean +1.24, +0.73, +0.42 and +0.32 ps. On
+     attempt 6 the edge run at all eight crossings of ``make crossings`` gave skews of
+     -0.42 to +0.13 ps with no bit error.
 
 Real-number model
 -----------------
@@ -470,9 +473,12 @@ Operating points that needed gmin stepping
    and every net that a source drives are left to Newton. From there every level of the
    array converges in about 12 iterations, at tt, ss_cold and ff_hot and in both ranges.
    The whole-chain decks of the transfer bench take the same nodesets under the path
-   xdut., but their operating point still goes through gmin stepping, about 13 s of a
-   deck at tt: the shift register's latches start from ngspice's guess. The power bench
-   is a plain deck and starts without nodesets.
+   xdut. Their operating point still went through gmin stepping, 1,336 iterations and
+   about 20 s at tt, because ngspice holds a switch in its initial state through the
+   first Newton phase and the preset switches started open, which left the register's
+   latches free. The preset switches now start closed, as they are at t = 0, and the
+   operating point converges in 66 iterations to the same solution. The power bench is a
+   plain deck, starts without nodesets, and still goes through gmin stepping.
    The first cut carried all 745 nets of the guess, including the kit's internal body
    nodes, and the matrix load took 120 ms an iteration against 16 ms with the 53 nets and
    about 4 ms without nodesets: the cost of a held iteration grows with the number of
@@ -498,7 +504,19 @@ The inl window kept at 1.6 us
    because the patterns still settle at the tens-of-uV level (the 1100 level drifts by
    35 uV over the 16-clock window). The inl bench keeps 1.6 us for its three clocked
    patterns, and only the static levels became operating points. The offset bench runs 16
-   clocks and averages clocks 4 to 16, which moved tt sample 1 by 7.6 uV.
+   clocks and averages clocks 4 to 16, which moved tt sample 1 by 7.6 uV. Stopping inl
+   50 ns earlier moved it by 0.00025 %, and offset at 12 clocks moved samples by up to
+   42 uV, so both lengths stay.
+
+Coincident tap edges
+   The tap drives of the inl and offset patterns wrote their pulse times to seven digits,
+   so edges of different taps that fall together reached ngspice up to 10 fs apart, and
+   every such pair cut the step to 1 fs before it grew again. The 1000 transient took
+   2,414 time points instead of 1,712. ``benches/make_taps.py`` now writes the times at
+   full precision. With that, KLU and a 4 ns step limit, and the three inl patterns in one
+   ngspice process, inl took about 34 % less CPU and offset 10 % less. Offset's samples
+   moved by at most 0.05 uV and inl by at most 0.000002 % of full scale, at tt and
+   ss_cold.
 
 Vectors lost across plots
    ngspice starts a new plot for every analysis, so a vector made after one ``op`` is gone
@@ -605,9 +623,8 @@ Range change in the whole chain
 
 SNDR against amplitude
    ``make sndr-sweep`` ran the model with the parameters of the model bench at ss_cold,
-   the corner of the lowest SNDR, from the CI run of commit 91bfc5a
+   the corner of the lowest SNDR, from the CI run of commit 4e5f38e
    (``doc/sndr_amplitude.csv``, plotted in the datasheet). SNDR rises 5 dB for every 5 dB
-   of amplitude from -80 dBFS (17.4 dB) to -10 dBFS (88.4 dB), reaches 91.6 dB at
+   of amplitude from -80 dBFS (17.8 dB) to -10 dBFS (88.5 dB), reaches 92.3 dB at
    -5 dBFS and falls to 39.5 dB at 0 dBFS, where the modulator's input passes its 0.8
-   clip and the modulator itself breaks down. The sweep took 133 s of CPU.
-
+   clip and the modulator itself breaks down. The sweep took 87 s of CPU.

@@ -72,9 +72,9 @@ Review of the plan
      - Built, on the output stage's own curve (the Miller node of the DC sweep) rather
        than the output's, since the output's is set by the first stage's output
        conductance below the amplifier's pole (design notes). The model bench prints
-       ``sndr_db`` and ``sndr_linear_db`` (no curve) at every corner: 94.006 and 94.006 dB
-       at tt, 91.870 and 91.874 dB at ss_cold, 93.868 and 93.873 dB at ff_hot (CI run of
-       commit 91bfc5a).
+       ``sndr_db`` and ``sndr_linear_db`` (no curve) at every corner: 94.32 and 94.32 dB
+       at tt, 92.917 and 92.922 dB at ss_cold, 94.152 and 94.158 dB at ff_hot (CI run of
+       commit 4e5f38e).
    * - R7
      - medium
      - About 95 ngspice runs and 260 us of whole-chain transient would take 38 to 77
@@ -136,11 +136,9 @@ Second reading of the plan
        whole edge budget.
      - One tap's flop and drivers simulated with fixed-seed mismatch at every corner, and
        the model given the nominal skew plus three sigma of the 32-tap mean.
-     - Built in the model bench: ten samples with seeds 1 to 10, Delta of 2.70, 5.65 and
-       2.07 ps at tt, ss_cold and ff_hot. The samples' own mean is positive at every
-       corner (+9.3 ps at ss_cold), which this rule does not count. Taken on that mean,
-       Delta would be 14.7 ps at ss_cold and the model gives 85.4 dB. This stays open in
-       the design notes.
+     - Built in the model bench, now with 32 samples (seeds 1 to 32) and Delta by the
+       prediction bound of J1, which counts the samples' mean: 2.21, 4.51 and 1.38 ps at
+       tt, ss_cold and ff_hot (CI run of commit 4e5f38e).
    * - C3
      - medium
      - With the bias driven by a synchronised EN, stopping CLK before lowering EN leaves
@@ -182,10 +180,11 @@ Review of the second and third steps
      - A budget of 180 CPU-minutes for all simulation, decks one at a time inside a
        command bench, ``alter`` instead of ``reset``, whole-chain decks of about 24 clocks
        from a preset, and the one-tap edge run in place of the 1010 and 1100 decks.
-     - Built, and at the edge. The README's CI time table gives the minutes of every bench
-       from the last full CI run (commit 91bfc5a): 33 minutes of wall time on 8 cores and
-       181 CPU-minutes, 1 over the budget, against 170 for commit a4f37c7 with the same
-       benches. Every bench of the core starts from nodesets of a solved guess, the
+     - Built. The README's CI time table gives the minutes of every bench from the CI
+       run of commit 4e5f38e: 23 minutes of wall time on 8 cores and 101 CPU-minutes.
+       Runs here spread by nearly two to one (commit 91bfc5a took 181 CPU-minutes where
+       43ec5ff, with the same figures, took 94), and scaled by that spread the run would
+       come to about 195, so the budget is not shown to hold on the slower figure. Every bench of the core starts from nodesets of a solved guess, the
        array's levels are one dc sweep of a level source, and the edge runs simulate one
        tap's cut of the array (design notes). Commit 917f305, before the model and the
        control logic, took 39 minutes and 77 CPU-minutes on 2 cores (taskset).
@@ -195,12 +194,11 @@ Review of the second and third steps
        bench at three corners put the budget at 237 to 261 CPU-minutes.
      - Two DC decks of about 24 clocks, a lean model bench, faults budgeted at 35
        CPU-minutes, 180 in all.
-     - The transfer bench runs two 24-clock decks per corner, the edge run, the core deck
-       and the model, 42.7 minutes at three corners in the last CI run (commit 91bfc5a)
-       against a share of 30. The model bench takes about 4 CPU-minutes a corner (edge runs 80 s, core 45 s,
-       sine transients 55 s, noise 13 s, model 35 s, at tt), and its fault reruns it at
-       three corners: 13.1 and 10.7 minutes in that run. The whole run took 181 CPU-minutes,
-       1 over the budget (README).
+     - The transfer bench runs two 24-clock whole-chain runs per corner in one ngspice
+       process, the edge run, the core deck and the model, 24.7 minutes at three corners
+       in the CI run of commit 4e5f38e against a share of 30. The model bench, now with
+       32 edge samples, took 11.8 minutes at three corners and its fault 12.2. The whole
+       run took 101 CPU-minutes (README).
    * - F2
      - high
      - With sendal_taps_ctrl in every whole-chain deck and no preset, its flops leave the
@@ -321,5 +319,9 @@ Review of the third step's landing
      - 32 edge samples add about 15 CPU-minutes to a run that already stood at 181.
      - The added minutes paid for in the largest shares, never by fewer samples or
        corners.
-     - Built. The README's CI time table gives the minutes of every bench and the whole
-       run's CPU from the CI run that lands this.
+     - Built in part. The 32 samples added about 11 CPU-minutes, and transfer, inl and
+       offset gave back about 9 (presets started closed, runs sharing one process, KLU and
+       4 ns steps, exact tap edge times). The CI run of commit 4e5f38e took 101
+       CPU-minutes; scaled by the spread between runs seen here it would be about 195, so
+       more must still come from the largest shares before the budget holds on the slower
+       figure.

@@ -16,7 +16,7 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit 91bfc5a, which ended in `SIGNOFF PASS` for both configurations (the run of commit a4f37c7 before it gave the same figures), and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
+Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit 4e5f38e, which ended in `SIGNOFF PASS` for both configurations, and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
 
 - extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
 - array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`;
@@ -27,29 +27,37 @@ Whole-chain decks hold the control logic as the kit's standard cells.
 
 | Row | Bench | Netlist | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| function_typ | transfer | extracted array | at most 3 % | 0.128 % |  |  |
-| function | transfer | extracted array | at most 3 % | 0.128 % | 0.148 % | 0.130 % |
-| power (tt only) | power | extracted array | at most 1.0 mW | 0.762 mW |  |  |
-| offset, 10 samples | offset | extracted array | at most 10 mV | 2.54 mV | 2.55 mV | 2.53 mV |
-| steps, 10 samples | steps | extracted array | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
-| element_steps, 10 samples | elements | array alone | at most 1 % | 0.406 % | 0.409 % | 0.404 % |
-| gain, both ranges | levels | extracted array | at most 3 % | 0.247 % | 0.611 % | 0.196 % |
+| function_typ | transfer | extracted array | at most 3 % | 0.095 % |  |  |
+| function | transfer | extracted array | at most 3 % | 0.095 % | 0.113 % | 0.096 % |
+| power (tt only) | power | extracted array | at most 1.0 mW | 0.831 mW |  |  |
+| offset, 10 samples | offset | extracted array | at most 10 mV | 2.33 mV | 2.32 mV | 2.35 mV |
+| steps, 10 samples | steps | extracted array | at most 1 % | 0.363 % | 0.366 % | 0.362 % |
+| element_steps, 10 samples | elements | array alone | at most 1 % | 0.363 % | 0.366 % | 0.361 % |
+| gain, both ranges | levels | extracted array | at most 3 % | 0.281 % | 0.647 % | 0.230 % |
 | inl, both ranges | inl | extracted array | at most 0.02 % | 0.0022 % | 0.0027 % | 0.0016 % |
 | pm, three levels, both ranges | loop | extracted array | at least 60 deg | 77.3 deg | 82.0 deg | 72.2 deg |
 | pm_cm, three levels, both ranges | loop | extracted array | at least 60 deg | 75.5 deg | 78.0 deg | 72.2 deg |
 | startup | startup | extracted array | at most 50 us | 5.98 us | 6.66 us | 5.42 us |
 | noise, 85 C | noise | extracted array | at most 10 uV | 5.98 uV | 6.04 uV | 5.92 uV |
-| sndr, -3 dBFS, range A | model | model | at least 86 dB | 94.01 dB | 91.87 dB | 93.87 dB |
+| sndr, -3 dBFS, range A | model | model | at least 86 dB | 94.32 dB | 92.92 dB | 94.15 dB |
 | model_track | transfer | model against extracted array | at most 0.1 % | 0.0125 % | 0.0108 % | 0.0146 % |
-| sndr_stretch (stretch) | model | model | at least 92 dB | 94.01 dB | 91.87 dB, missed | 93.87 dB |
-| oob, range A (stretch) | model | model | at least 25 dB | 33.16 dB | 34.64 dB | 31.45 dB |
+| sndr_stretch (stretch) | model | model | at least 92 dB | 94.32 dB | 92.92 dB | 94.15 dB |
+| oob, range A (stretch) | model | model | at least 25 dB | 33.15 dB | 34.64 dB | 31.45 dB |
 | logic_bench | logic | RTL and gates | 0 failures | 0 |  |  |
 | logic_reset | logic | RTL and gates | 0 unknown outputs | 0 |  |  |
 | flow_setup (slow corner) | flow | the stock flow | at least 0 ns | 8.48 ns |  |  |
 | flow_hold (fast corner) | flow | the stock flow | at least 0 ns | 0.152 ns |  |  |
 | flow_violations | flow | the stock flow | 0 | 0 |  |  |
 
-The edge run of the transfer bench, on tap 16's cut of the extracted array, printed a data-direction skew of -0.09 ps at tt, +0.25 ps at ss_cold and -0.05 ps at ff_hot (unjudged), with no bit error at stage 32 or in the edge run at any corner, and stage 1 followed DIN from the first clock with the bias enable high. With the idle stream at tt the shift register takes 0.111 mW and VREF 0.081 mW of the 0.762 mW. The model bench's data-direction skew (nominal plus three sigma of the 32-tap mean over ten mismatch samples) was 2.70, 5.65 and 2.07 ps, and its HD3 at 0 dBFS near 6.7 kHz was within 1.4 dB of the transistors' at every corner. The mismatch samples' mean skew is positive at every corner (+9.3 ps at ss_cold), which that definition does not count; the design notes give what it would cost. All four planted faults were caught: one Rf unit left out fails the gain row, one array unit shorted fails LVS, the QB pull-down of the flop at half width fails sndr, and a RANGE synchroniser stage left out fails logic_bench.
+The model bench runs the edge run (tap 16's flop fed by a flop, its drivers and elements cut from the extracted array) at nominal and over 32 mismatch samples (seeds 1 to 32) at every corner, and takes the data-direction skew Delta as the prediction bound of the 32-tap mean, `|mean| + 3 sigma sqrt(1/32 + 1/N)`:
+
+| Corner | nominal | mean (standard error) | sigma | kurtosis | Delta | SNDR |
+|---|---|---|---|---|---|---|
+| tt | -0.05 ps | +0.53 ps (0.40) | 2.24 ps | 3.75 | 2.21 ps | 94.32 dB |
+| ss_cold | -0.38 ps | +1.04 ps (0.82) | 4.62 ps | 3.60 | 4.51 ps | 92.92 dB |
+| ff_hot | +0.00 ps | +0.35 ps (0.24) | 1.38 ps | 3.65 | 1.38 ps | 94.15 dB |
+
+The flop and drivers as landed before this sizing read sigma 10.5, 23.0 and 6.2 ps on the same 32 samples, Delta 24.5 ps at ss_cold and 81.2 dB (design notes, "Edge skew under mismatch", with the sensitivity run and every attempt). The model's HD3 at 0 dBFS near 6.7 kHz was within 1.3 dB of the transistors' at every corner. The transfer bench's nominal edge run printed -0.05, -0.38 and +0.00 ps (unjudged), with no bit error at stage 32, stage 1 or in the edge run at any corner, and stage 1 followed DIN from the first clock with the bias enable high. With the idle stream at tt the shift register takes 0.178 mW and VREF 0.083 mW of the 0.831 mW. All four planted faults were caught: one Rf unit left out fails the gain row, one array unit shorted fails LVS, the QB output NMOS of the flop at half width fails sndr, and a RANGE synchroniser stage left out fails logic_bench.
 
 `signoff/pending` is empty.
 
@@ -57,7 +65,7 @@ The edge run of the transfer bench, on tap 16's cut of the extracted array, prin
 
 ![element array](doc/sendal_taps_array.png)
 
-The element array and its 64 drivers are drawn by `layout/sendal_taps_array.py` (plain klayout.db rectangles on the kit's layers) into `build/layout/sendal_taps_array.gds`. The array is 149 um by 412 um. Each element is two columns of 30 units, at equal distances either side of the centre line, so all 64 elements share one centroid. A tap's n and p columns stand side by side, two dummy columns stand at each end and a dummy unit caps every column. The halves of each element are joined over the top on met2, SUMP and SUMN run along the bottom above the driver row, the drivers' PMOS share one n-well on VREF, and four MIM capacitors of 50 um by 50 um decouple VREF over the array. `signoff/sendal_taps_array.toml` holds it to zero DRC errors in KLayout's deck and in Magic's full rules, to an LVS match with `circuits/sendal_taps_array.spice`, and to the element_steps row on its extraction.
+The element array and its 64 drivers are drawn by `layout/sendal_taps_array.py` (plain klayout.db rectangles on the kit's layers) into `build/layout/sendal_taps_array.gds`. The array is 149 um by 413 um. Each element is two columns of 30 units, at equal distances either side of the centre line, so all 64 elements share one centroid. A tap's n and p columns stand side by side, two dummy columns stand at each end and a dummy unit caps every column. The halves of each element are joined over the top on met2, SUMP and SUMN run along the bottom above the driver row, the drivers' PMOS share one n-well on VREF, and four MIM capacitors of 50 um by 50 um decouple VREF over the array. `signoff/sendal_taps_array.toml` holds it to zero DRC errors in KLayout's deck and in Magic's full rules, to an LVS match with `circuits/sendal_taps_array.spice`, and to the element_steps row on its extraction.
 
 ## Ports
 
@@ -78,7 +86,7 @@ EN low resets the control logic at once and turns the bias off with no clock; it
 
 | File | Contents |
 |---|---|
-| circuits/sendal_taps_ff.spice | static transmission-gate master-slave flop built as two identical halves on one pair of local clocks, D to Q and DB to QB |
+| circuits/sendal_taps_ff.spice | static transmission-gate master-slave flop built as two identical halves on one pair of local clocks, D to Q and DB to QB, its slave path sized for the edge skew under mismatch |
 | circuits/sendal_taps_shift.spice | 32 flops, DIN inverter, clock buffer; the clock line enters at stage 32 |
 | circuits/sendal_taps_array.spice | 64 VREF drivers and 64 elements of 60 unit resistors, dummies, VREF decoupling, as drawn (written by circuits/make_array.py) |
 | layout/sendal_taps_array.py | the drawn array, written as GDS under build/layout with its picture in doc/ |
@@ -94,7 +102,7 @@ EN low resets the control logic at once and turns the bias off with no clock; it
 
 ## Tools
 
-The project needs ngspice 45, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Verilator and OpenROAD's flow (`$FLOW_HOME`) with the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, matplotlib, pytest and klayout come from PyPI into `build/venv`), and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of the configurations in `signoff/` at the corners of the specification table and judges each figure: `signoff/sendal_taps.toml` (kind models) for the whole IP and `signoff/sendal_taps_array.toml` (kind analog) for the drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends with `SIGNOFF OPEN`.
+The project needs ngspice 45, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Verilator and OpenROAD's flow (`$FLOW_HOME`) with the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, matplotlib, pytest, docutils and klayout come from PyPI into `build/venv`), and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of the configurations in `signoff/` at the corners of the specification table and judges each figure: `signoff/sendal_taps.toml` (kind models) for the whole IP and `signoff/sendal_taps_array.toml` (kind analog) for the drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends with `SIGNOFF OPEN`.
 
 ## Commands
 
@@ -104,6 +112,7 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 - `make test` passes the tests: pytest on the measurement code, then the layout, its extraction and `signoff run` on each configuration in `signoff/`. This is the command that `.ci/run` calls.
 - `make layout` draws the array, and `make extract` extracts it and writes the netlist that the core and whole-chain benches simulate.
 - `make crossings` runs the loop, levels, startup, noise and edge benches at the crossings of `benches/crossings.toml`, outside sign-off (results in doc/design_notes.rst).
+- `make sensitivity` moves the threshold of every transistor in one tap's flop and drivers by its own mismatch sigma at ss_cold and ranks the devices by their share of the edge skew's spread (results in doc/design_notes.rst).
 
 - `make range-toggle` runs the whole chain at tt with RANGE raised at a -3 dBFS peak, `make sndr-sweep` the model's SNDR from -80 to 0 dBFS with the parameters of CI's model bench at ss_cold, and `make datasheet` writes the datasheet's plots from CI's run folders (results in doc/design_notes.rst and doc/datasheet.rst).
 
@@ -115,25 +124,25 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (2 whole-chain decks, the edge run, the core deck and the model per corner) | 3 | 42.7 |
-| power | 2 | 12.2 |
-| steps | 30 | 15.1 |
-| offset | 30 | 27.0 |
-| inl | 6 | 30.8 |
-| loop | 6 | 5.7 |
-| levels, noise, startup | 12 | 8.5 |
-| model (edge runs with 10 samples, core, noise, sine transients, model runs) | 3 | 13.1 |
-| logic and flow | 2 | 2.5 |
-| elements | 30 | 7.9 |
-| faults: gain (levels), flop (model bench at every corner), logic, and their set-up | 12 | 20.3 |
-| netlists, extraction, DRC, LVS and the layout fault | | 0.8 |
-| all runs | 148 | 186.6 |
+| transfer (2 whole-chain runs in one process, the edge run, the core deck and the model per corner) | 3 | 24.7 |
+| power | 2 | 7.0 |
+| steps | 30 | 6.8 |
+| offset | 30 | 11.3 |
+| inl | 6 | 12.1 |
+| loop | 6 | 2.5 |
+| levels, noise, startup | 12 | 4.5 |
+| model (edge runs with 32 samples, core, noise, sine transients, model runs) | 3 | 11.8 |
+| logic and flow | 2 | 1.2 |
+| elements | 30 | 4.3 |
+| faults: gain (levels), flop (model bench at every corner), logic, and their set-up | 17 | 21.9 |
+| netlists, extraction, DRC, LVS and the layout fault | | 0.6 |
+| all runs | 148 | 108.6 |
 
-`make test` took 1,989 s of wall time (33 minutes) and 10,846 s of CPU, user plus system (181 minutes); pytest took 137 s of it. That is over the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes, by 3 minutes and 1 CPU-minute. The run of commit a4f37c7 just before, with the same benches but for the preset of the control logic, took 1,831 s and 170 CPU-minutes, so the whole run now sits at the edge of the budget, within the spread that runs on this machine show. The bench minutes are read from file times, so they count time spent waiting for a core too, and sum to more than the CPU. Against the run of bf1938e (139 CPU-minutes), the model bench and its fault add about 24 minutes and logic and flow 2.5. The power bench took 12.2 minutes against 18.3 in the run of a4f37c7, which preset the control logic by `.ic`, and 8.0 before the logic joined it. The largest shares, transfer, inl and offset, are where more would have to come from.
+`make test` took 1,373 s of wall time (23 minutes) and 6,080 s of CPU, user plus system (101 minutes), inside the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. Runs on this machine spread widely, though: the same commit 43ec5ff took 94 CPU-minutes in one fresh clone where commit 91bfc5a, with identical figures, had taken 181 in another. The 32 edge samples (132 more edge runs of about 5 s, in the model bench and its fault at three corners) added about 11 CPU-minutes here, and the changes to transfer, inl and offset saved about 9 CPU-minutes against the same benches measured side by side. Scaled by that spread (181 / 94), this run would come to about 195 CPU-minutes, so the budget is met on this run but not shown to hold on the slower figure. The model bench and its fault (24 minutes here) and transfer are the largest shares left.
 
-The last full run on 2 cores was made on commit 917f305, before the model and the control logic: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, took 2,362 s of wall time (39 minutes) and 77 CPU-minutes, inside CI's 120-minute stop. It has not been repeated for the model and the control logic.
+The last full run on 2 cores was made on commit 917f305, before the model and the control logic: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, took 2,362 s of wall time (39 minutes) and 77 CPU-minutes, inside CI's 120-minute stop.
 
-What keeps the run short (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; whole-chain and pattern transients step at most 2 ns between edges (the edge run keeps 0.5 ns on one tap's cut of the array); command benches run their decks one at a time. Whole-chain decks peak at 1.6 GB since the control logic's cells joined them, past the plan's 1.5 GB (design notes); every other ngspice process of the command benches stayed under 0.4 GB. The power decks run under signoff, which does not record their memory.
+What keeps the run short (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the whole-chain decks start their preset switches closed, so their operating point converges in about 66 iterations instead of 1,336 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; the two whole-chain runs of transfer and the three pattern transients of inl each share one ngspice process, with `alter` on their sources; the pattern transients of inl and offset use KLU and step at most 4 ns between the taps' edges, and whole-chain transients at most 2 ns (the edge run keeps 0.5 ns on one tap's cut of the array); command benches run their decks one at a time. Whole-chain decks peak at 1.6 GB since the control logic's cells joined them, past the plan's 1.5 GB (design notes); every other ngspice process of the command benches stayed under 0.4 GB. The power decks run under signoff, which does not record their memory, and their operating point still goes through gmin stepping, because the deck has no nodesets.
 
 ## Documents
 
