@@ -186,8 +186,8 @@ Review of the second and third steps
        43ec5ff, with the same figures, took 94), and scaled by that spread the run would
        come to about 195, so the budget is not shown to hold on the slower figure. Every bench of the core starts from nodesets of a solved guess, the
        array's levels are one dc sweep of a level source, and the edge runs simulate one
-       tap's cut of the array (design notes). Commit 917f305, before the model and the
-       control logic, took 39 minutes and 77 CPU-minutes on 2 cores (taskset).
+       tap's cut of the array (design notes). The same commit took 55 minutes and 94
+       CPU-minutes on 2 cores (taskset), inside CI's 120-minute stop.
    * - F1
      - high
      - Two or three 48-clock decks per corner and a model fault that reruns the whole model

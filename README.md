@@ -140,7 +140,7 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 `make test` took 1,373 s of wall time (23 minutes) and 6,080 s of CPU, user plus system (101 minutes), inside the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. Runs on this machine spread widely, though: the same commit 43ec5ff took 94 CPU-minutes in one fresh clone where commit 91bfc5a, with identical figures, had taken 181 in another. The 32 edge samples (132 more edge runs of about 5 s, in the model bench and its fault at three corners) added about 11 CPU-minutes here, and the changes to transfer, inl and offset saved about 9 CPU-minutes against the same benches measured side by side. Scaled by that spread (181 / 94), this run would come to about 195 CPU-minutes, so the budget is met on this run but not shown to hold on the slower figure. The model bench and its fault (24 minutes here) and transfer are the largest shares left.
 
-The last full run on 2 cores was made on commit 917f305, before the model and the control logic: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, took 2,362 s of wall time (39 minutes) and 77 CPU-minutes, inside CI's 120-minute stop.
+The last full run on 2 cores was made on the same commit 4e5f38e: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, ended in `SIGNOFF PASS` for both configurations, and `make test` took 3,310 s of wall time (55 minutes) and 94 CPU-minutes, inside CI's 120-minute stop. The whole `.ci/run`, set-up included, took 56 minutes.
 
 What keeps the run short (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the whole-chain decks start their preset switches closed, so their operating point converges in about 66 iterations instead of 1,336 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; the two whole-chain runs of transfer and the three pattern transients of inl each share one ngspice process, with `alter` on their sources; the pattern transients of inl and offset use KLU and step at most 4 ns between the taps' edges, and whole-chain transients at most 2 ns (the edge run keeps 0.5 ns on one tap's cut of the array); command benches run their decks one at a time. Whole-chain decks peak at 1.6 GB since the control logic's cells joined them, past the plan's 1.5 GB (design notes); every other ngspice process of the command benches stayed under 0.4 GB. The power decks run under signoff, which does not record their memory, and their operating point still goes through gmin stepping, because the deck has no nodesets.
 
