@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +13,6 @@ import decks
 import one_tap
 import transfer
 
-sys.path.insert(0, str(decks.ROOT / "python"))
-from sendal import PERIOD, streams  # noqa: E402
 
 FLOP = "sendal_taps_ff"
 PROBE = "sendal_taps_ff_probe"
@@ -185,11 +182,7 @@ def runs(devices):
 def sensitivity_deck(plan, models, tap_file):
     """One deck that runs the edge run's transient for every run of plan, with the shifts
     set by alter between them, and the edge run's control lines of each run by name."""
-    sequence, stretches = streams.edge_run()
-    # The same stop as edge_skew's; the replay below compares every run's control lines
-    # with those of the deck that edge_skew builds, so a change there stops the bench.
-    last = max(stop for _, stop in stretches.values()) - 1
-    stop = (last + 1) * PERIOD - transfer.EDGE_LEAD + 0.02 * PERIOD
+    sequence, stop = transfer.edge_stop()
     text = transfer.edge_deck(sequence, stop, models, tap_file, "nominal.txt")
     text, count = re.subn(rf"(?m)^({FLOP_INSTANCE} .*) {FLOP}$", rf"\g<1> {PROBE}", text)
     if count != 1:
@@ -217,33 +210,8 @@ def sensitivity_deck(plan, models, tap_file):
 
 # MEASUREMENT
 
-@contextmanager
-def replayed(bodies):
-    """edge_skew runs its own deck before it measures. The one process above has already
-    written every run's file, so within this block its run step only checks that the deck
-    it would have run has the control lines that the run had."""
-    run, called = decks.run, set()
-
-    def replay(folder, named):
-        for name, deck in named.items():
-            if control(deck) != bodies.get(name):
-                raise RuntimeError(f"edge_skew's deck for {name} no longer matches the sensitivity deck's run")
-            called.add(name)
-
-    decks.run = replay
-    try:
-        yield called
-    finally:
-        decks.run = run
-
-
-def skews(folder, tap_file, bodies):
-    figures = {}
-    with replayed(bodies) as called:
-        for name in bodies:
-            figures[name] = transfer.edge_skew(folder, tap_file, name)
-            if name not in called:
-                raise RuntimeError(f"edge_skew read {name} without its run step")
+def skews(folder, bodies):
+    figures = {name: transfer.edge_figures(folder, name) for name in bodies}
     for name, run in figures.items():
         if run["edge_bit_errors"]:
             raise RuntimeError(f"{name}: the edge run's flops lost {run['edge_bit_errors']} bits")
@@ -283,7 +251,7 @@ def main():
     plan = runs(devices)
     deck, bodies = sensitivity_deck(plan, decks.header() + f".include {folder / 'ff_probe.spice'}\n", tap_file)
     decks.run(folder, {"sensitivity": deck})
-    delta = skews(folder, tap_file, bodies)
+    delta = skews(folder, bodies)
     plain = transfer.edge_skew(folder, one_tap.write_tap(folder, transfer.EDGE_TAP))
 
     for device in devices:

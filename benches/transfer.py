@@ -194,14 +194,26 @@ wrdata {output} isump isumn q2
 """
 
 
+def edge_stop():
+    """The edge run's sequence and the end of its transient, just past the last window."""
+    sequence, stretches = streams.edge_run()
+    last = max(stop for _, stop in stretches.values()) - 1
+    return sequence, (last + 1) * PERIOD - EDGE_LEAD + 0.02 * PERIOD
+
+
 def edge_skew(folder, tap_file, name="edge", sample=None):
     """Runs one edge run in folder and returns its skew, mean delay and spread in ps, and
     its bit errors, as a dict."""
-    sequence, stretches = streams.edge_run()
-    last = max(stop for _, stop in stretches.values()) - 1
-    stop = (last + 1) * PERIOD - EDGE_LEAD + 0.02 * PERIOD
+    sequence, stop = edge_stop()
     models = decks.header(folder, sample)
     decks.run(folder, {name: edge_deck(sequence, stop, models, tap_file, f"{name}.txt")})
+    return edge_figures(folder, name)
+
+
+def edge_figures(folder, name):
+    """The figures of edge_skew from the currents that an edge run wrote to name.txt."""
+    sequence, stretches = streams.edge_run()
+    last = max(stop for _, stop in stretches.values()) - 1
     time, isump, _, isumn, _, q2 = spicedata.read_table(folder / f"{name}.txt", 6)
 
     # Sign convention: delta_ps > 0 when the data's falling transitions reach the
