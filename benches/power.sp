@@ -27,6 +27,8 @@ xshift stage1 clk
 .include circuits/sendal_taps_shift.spice
 .include tests/cases/idle.spice
 .include tests/cases/idle_preset.inc
+* The control logic's standard cells, from the kit
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/sendal_taps_ctrl.spice
 .include tests/cases/ctrl_play.inc
 .option klu

@@ -32,6 +32,7 @@ def deck(history, bits, nodesets):
     return f"""range toggle: whole chain at a -3 dBFS peak, RANGE raised after clock {TOGGLE_CLOCK}
 {decks.header()}.include {transfer.CIRCUITS / 'sendal_taps_shift.spice'}
 .include {transfer.CIRCUITS / 'sendal_taps.spice'}
+.include {ctrl.kit_spice()}
 .include {transfer.CIRCUITS / 'sendal_taps_ctrl.spice'}
 {streams.subckt_text('toggle', bits, STREAM_SEED)}
 .option klu

@@ -14,7 +14,10 @@ vrange range 0 {vdd*range_b}
 
 .control
 save v(outp) v(outn) v(vref)
-tran 20n 70u
+* 60 us after EN, past the row's 50 us. Steps of up to 100 ns, which the time-step control
+* takes on the settled tail: at tt the figure moved by 7 ns against a 20 ns limit, for half
+* the CPU.
+tran 20n 70u 0 100n
 let vcm = (v(outp) + v(outn)) / 2
 let half = v(vref) / 2
 wrdata startup_wave.txt vcm half

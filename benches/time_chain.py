@@ -14,7 +14,6 @@ from sendal import ctrl  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-STANDARD_CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 CELLS = ["sendal_taps_ff", "sendal_taps_shift", "sendal_taps_array", "sendal_taps_ota",
          "sendal_taps_feedback", "sendal_taps_bias", "sendal_taps_ctrl", "sendal_taps"]
 
@@ -25,7 +24,7 @@ def deck():
 .lib {KIT} tt
 .option reltol=1e-4 klu
 .param vdd=1.8 vref=1.2 ibias=10u range_b=0 period={{1/24.576e6}}
-.include {STANDARD_CELLS}
+.include {ctrl.kit_spice()}
 {includes}
 .include {ROOT / 'tests' / 'cases' / 'idle.spice'}
 {chain('idle')}

@@ -64,6 +64,12 @@ cloadn outn 0 20p
 # At most 2 ns a step: the level means and the sampled bits need no finer grid.
 STEP = "2n"
 
+# The chain's transients run at reltol 1e-3, where the other benches keep the sign-off's
+# 1e-4. Most of their time points crowd at the clock edges of 32 flops and the control
+# logic, and at tt the looser tolerance took 40 % fewer iterations, while the gain error
+# moved from 0.095104 % to 0.094916 % and track_pct from 0.01251 % to 0.01249 %.
+CHAIN_RELTOL = "1e-3"
+
 
 # PRESETS AND LATER RUNS
 REGISTER = "xdut.xshift.x{}"
@@ -116,9 +122,10 @@ wrdata {name}.txt vdiff q1 q32 bias_en
     return f"""transfer {" ".join(name for name, *_ in runs)}
 {decks.header()}.include {CIRCUITS / 'sendal_taps_shift.spice'}
 .include {CIRCUITS / 'sendal_taps.spice'}
+.include {ctrl.kit_spice()}
 .include {CIRCUITS / 'sendal_taps_ctrl.spice'}
 .include {CASES / f'chain_{first}.spice'}
-.option klu
+.option klu reltol={CHAIN_RELTOL}
 .param range_b={range_b} period={{1/24.576e6}}
 
 {chain(first)}

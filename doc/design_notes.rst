@@ -127,8 +127,10 @@ Shift register power above its budget
 False edge skew at reltol 1e-3
    Edge times came out wrong by up to 130 ps at reltol 1e-3, which read as a skew of
    11 ps at ss_cold. There were too few time points across the driver edges. Every skew
-   and delay figure is taken at reltol 1e-4, and reltol 1e-3 runs serve only to count bit
-   errors.
+   and delay figure is taken at reltol 1e-4. At reltol 1e-3 runs serve only for bit
+   counts and for clock-period levels: the whole-chain transients of the transfer bench,
+   whose gain error at tt read 0.094916 % against 0.095104 % at reltol 1e-4 (Testbenches,
+   "CPU of the whole run on a slower machine").
 
 Register state at power-up
    The operating point leaves Q and QB high in every stage, so both drivers of each tap
@@ -183,6 +185,14 @@ Coupling capacitance and the matrix
    extract``). Capacitors to VSS and VREF are kept. On the offset bench at tt, sample 1, the
    full extraction gave 1.138 mV and the split one 1.121 mV, and the run took 148 s and
    87 s of CPU with KLU. The element_steps row is judged on Magic's extraction as it is.
+   After the split most nets held several capacitors to VSS, one from each neighbour:
+   21,287 capacitor lines on 4,979 pairs of nets. Capacitors between the same two nets
+   add exactly, so ground_coupling.py now writes each set as one capacitor of their sum.
+   With the 4,979 left, a run of the offset deck at ss_cold, sample 1, took 15 % less CPU
+   (12.8 s against 15.0 s, run back to back), and the transfer bench at tt printed the
+   same gain error (0.095104 %) and track_pct (0.01251 %). The edge run's nominal skew at
+   tt moved from -0.048 to -0.057 ps, since its cut of the array now holds fewer
+   capacitors and the time-step control took other points.
 
 Edge skew under mismatch
 ------------------------
@@ -517,6 +527,37 @@ Coincident tap edges
    ngspice process, inl took about 34 % less CPU and offset 10 % less. Offset's samples
    moved by at most 0.05 uV and inl by at most 0.000002 % of full scale, at tt and
    ss_cold.
+
+CPU of the whole run on a slower machine
+   The plan's 180 CPU-minutes must hold on the slower of this machine's figures: fresh
+   clones of the same code have taken from 94 to 181 CPU-minutes here, and the matrix load
+   of one offset deck took 7.95 s and 5.71 s in two runs back to back. With 101 CPU-minutes measured for commit
+   4e5f38e, that spread would carry the run to about 195. Four changes cut the work
+   itself, none of them a sample, a corner or a clock of a bench (scratch runs at tt
+   through ``signoff sim``, schematic netlist, extracted array):
+
+   - The grounded extraction merges its parallel capacitors (Drawn array, "Coupling
+     capacitance and the matrix"), which every bench of the analog core and the whole
+     chain loads.
+   - The whole-chain transients of the transfer bench run at reltol 1e-3. Their time
+     points crowd at the clock edges of 32 flops and the control logic, and a 200 ns cut
+     of the deck took 1,378 Newton iterations against 2,377 at reltol 1e-4. The chain
+     process took 235 s of CPU against 388 s; the gain error read 0.094916 % against
+     0.095104 %, track_pct 0.01249 % against 0.01251 %, and the bit counts stayed at zero.
+     The edge run that gives every skew keeps reltol 1e-4 and trtol=1. The power deck
+     keeps reltol 1e-4 too: at 1e-3 its figure read 0.834 mW against 0.831 mW and its VREF
+     share 2.7 % high, and the row stands 2 % inside the plan's 0.85 mW.
+   - The startup transient takes steps of up to 100 ns on its settled tail, where it held
+     20 ns: the figure at tt moved from 5.981 to 5.988 us and the run took 27 s of wall
+     time against 58 s.
+   - The kit's standard-cell library comes only into the decks that hold the control logic
+     (power, the transfer chain, the range toggle), where the sign-off's header had put it
+     into every deck. An edge run's netlist took 0.85 s to read with it and 0.55 s without,
+     and the model bench alone starts 33 edge runs a corner.
+
+   Bypass of unchanged devices (``.option bypass=1``) took 5 % off the chain and moved
+   single edge-run skews by up to 0.23 ps, and a 1 ns step limit in the edge run took 11 %
+   of its iterations and moved them by up to 0.18 ps; neither was kept.
 
 Vectors lost across plots
    ngspice starts a new plot for every analysis, so a vector made after one ``op`` is gone
