@@ -14,8 +14,12 @@ RUNS = ROOT / "build" / "signoff"
 
 
 def run_folders(top):
-    """Every folder below top that holds the command line of a run (*.log.cmd)."""
-    return sorted({path.parent for path in top.rglob("*.log.cmd")})
+    """Every folder below top that holds the command line of a run (*.log.cmd) and no other
+    run below it. A planted fault's folder holds its own command line and the runs of the
+    patched copy, so its time span would count those runs twice."""
+    folders = {path.parent for path in top.rglob("*.log.cmd")}
+    return sorted(folder for folder in folders
+                  if not any(other != folder and folder in other.parents for other in folders))
 
 
 def seconds(folder):
