@@ -119,7 +119,7 @@ Results
 
 Every figure is the worst at the three sign-off corners (tt: 1.8 V, 27 C; ss_cold: ss,
 1.62 V, -20 C, high resistors and capacitors; ff_hot: ff, 1.98 V, 85 C, low ones) from the
-CI run of commit 4e5f38e, over both ranges, the mismatch samples and the three loop
+CI run of commit 35cbd5f, over both ranges, the mismatch samples and the three loop
 levels where the row has them. Transistor rows simulate the drawn array as extracted
 (capacitance only) with the OTA, feedback, bias and shift register as schematics with
 estimated wire loads, and the control logic as the kit's standard cells. Model rows run
@@ -192,7 +192,7 @@ transistors at the same corner.
    * - startup
      - startup
      - at most 50 us
-     - 6.66 us
+     - 6.74 us
      - 43.3 us
      - ss_cold, extracted array
    * - noise, 85 C
@@ -204,8 +204,8 @@ transistors at the same corner.
    * - sndr, -3 dBFS, range A
      - model
      - at least 86 dB
-     - 92.92 dB
-     - 6.92 dB
+     - 92.89 dB
+     - 6.89 dB
      - ss_cold, model
    * - model_track
      - transfer
@@ -216,8 +216,8 @@ transistors at the same corner.
    * - sndr_stretch (stretch)
      - model
      - at least 92 dB
-     - 92.92 dB
-     - 0.92 dB
+     - 92.89 dB
+     - 0.89 dB
      - ss_cold, model
    * - oob, range A (stretch)
      - model
@@ -256,17 +256,17 @@ transistors at the same corner.
      - 
      - stock flow
 
-The stretch SNDR of 92 dB is met at every corner, with 0.92 dB to spare at ss_cold. The
+The stretch SNDR of 92 dB is met at every corner, with 0.89 dB to spare at ss_cold. The
 out-of-band rejection in range B, printed by the model bench beside the row, is 24.2,
 25.2 and 23.3 dB at tt, ss_cold and ff_hot, below the 25 dB that range A's row asks,
 because range B's feedback pole sits at 1.3 MHz.
 
 What the SNDR rests on, at tt, ss_cold and ff_hot (model bench):
 
-- data-direction skew Delta of 2.21, 4.51 and 1.38 ps, the prediction bound
+- data-direction skew Delta of 2.20, 4.53 and 1.36 ps, the prediction bound
   ``|mean| + 3 sigma sqrt(1/32 + 1/N)`` of the 32-tap mean over N = 32 mismatch samples of
-  the edge run, whose sigma is 2.24, 4.62 and 1.38 ps and mean +0.53, +1.04 and
-  +0.35 ps;
+  the edge run, whose sigma is 2.23, 4.62 and 1.37 ps and mean +0.53, +1.07 and
+  +0.34 ps;
 - output noise of 5.53, 5.16 and 5.92 uV from 20 Hz to 20 kHz at the corner's temperature;
 - HD3 at 0 dBFS near 6.7 kHz of -111.4, -102.2 and -100.9 dBc in the model against
   -110.1, -102.0 and -100.0 dBc in a transient of the unclocked transistor core;

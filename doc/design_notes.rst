@@ -344,7 +344,7 @@ Attempts to narrow the spread
      to 10 mV and its share to under 5 %. Attempts 6 and 7 widened the master inverter,
      slave pass and output inverter once more, inside 0.85 mW at tt, and attempt 7 is
      what the project now holds. On the extracted array the model bench reads sigma of
-     2.24, 4.62 and 1.38 ps (README); the table's figures are the scratch runs, whose tap
+     2.23, 4.62 and 1.37 ps (README, CI run of commit 35cbd5f); the table's figures are the scratch runs, whose tap
      cut had the wider NMOS written into the landed extraction.
    - The samples' mean is positive in every attempt and at every corner, about a fifth to
      a third of sigma. Seeds 1 to 32 give every device the same draw in every attempt, so
@@ -531,9 +531,9 @@ Coincident tap edges
 CPU of the whole run on a slower machine
    The plan's 180 CPU-minutes must hold on the slower of this machine's figures: fresh
    clones of the same code have taken from 94 to 181 CPU-minutes here, and the matrix load
-   of one offset deck took 7.95 s and 5.71 s in two runs back to back. With 101 CPU-minutes measured for commit
-   4e5f38e, that spread would carry the run to about 195. Four changes cut the work
-   itself, none of them a sample, a corner or a clock of a bench (scratch runs at tt
+   of one offset deck took 7.95 s and 5.71 s in two runs back to back. With 101
+   CPU-minutes measured for commit 4e5f38e, that spread would carry the run to about 195.
+   Four changes cut the work itself, none of them a sample, a corner or a clock of a bench (scratch runs at tt
    through ``signoff sim``, schematic netlist, extracted array):
 
    - The grounded extraction merges its parallel capacitors (Drawn array, "Coupling
@@ -549,7 +549,8 @@ CPU of the whole run on a slower machine
      share 2.7 % high, and the row stands 2 % inside the plan's 0.85 mW.
    - The startup transient takes steps of up to 100 ns on its settled tail, where it held
      20 ns: the figure at tt moved from 5.981 to 5.988 us and the run took 27 s of wall
-     time against 58 s.
+     time against 58 s. In the CI run of commit 35cbd5f ss_cold read 6.74 us against
+     6.66 us in that of 4e5f38e, against the row's 50 us.
    - The kit's standard-cell library comes only into the decks that hold the control logic
      (power, the transfer chain, the range toggle), where the sign-off's header had put it
      into every deck. An edge run's netlist took 0.85 s to read with it and 0.55 s without,
@@ -558,6 +559,12 @@ CPU of the whole run on a slower machine
    Bypass of unchanged devices (``.option bypass=1``) took 5 % off the chain and moved
    single edge-run skews by up to 0.23 ps, and a 1 ns step limit in the edge run took 11 %
    of its iterations and moved them by up to 0.18 ps; neither was kept.
+
+   The CI run of commit 35cbd5f then took 88 CPU-minutes and 22 minutes of wall time on
+   8 cores; scaled by 181 / 94 it would take 169. Transfer fell from 24.7 to 15.6 minutes,
+   startup from 3.2 to 1.2, steps from 6.8 to 5.6, offset from 11.3 to 10.4 and inl from
+   12.1 to 10.9; the model bench read 13.4 minutes against 11.8 and its fault 12.1
+   against 12.2 with slightly less work, which is the machine's spread again.
 
 Vectors lost across plots
    ngspice starts a new plot for every analysis, so a vector made after one ``op`` is gone
@@ -664,8 +671,8 @@ Range change in the whole chain
 
 SNDR against amplitude
    ``make sndr-sweep`` ran the model with the parameters of the model bench at ss_cold,
-   the corner of the lowest SNDR, from the CI run of commit 4e5f38e
+   the corner of the lowest SNDR, from the CI run of commit 35cbd5f
    (``doc/sndr_amplitude.csv``, plotted in the datasheet). SNDR rises 5 dB for every 5 dB
    of amplitude from -80 dBFS (17.8 dB) to -10 dBFS (88.5 dB), reaches 92.3 dB at
    -5 dBFS and falls to 39.5 dB at 0 dBFS, where the modulator's input passes its 0.8
-   clip and the modulator itself breaks down. The sweep took 87 s of CPU.
+   clip and the modulator itself breaks down. The sweep took 99 s of CPU.

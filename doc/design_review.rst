@@ -72,9 +72,9 @@ Review of the plan
      - Built, on the output stage's own curve (the Miller node of the DC sweep) rather
        than the output's, since the output's is set by the first stage's output
        conductance below the amplifier's pole (design notes). The model bench prints
-       ``sndr_db`` and ``sndr_linear_db`` (no curve) at every corner: 94.32 and 94.32 dB
-       at tt, 92.917 and 92.922 dB at ss_cold, 94.152 and 94.158 dB at ff_hot (CI run of
-       commit 4e5f38e).
+       ``sndr_db`` and ``sndr_linear_db`` (no curve) at every corner: 94.324 and 94.325 dB
+       at tt, 92.894 and 92.899 dB at ss_cold, 94.158 and 94.164 dB at ff_hot (CI run of
+       commit 35cbd5f).
    * - R7
      - medium
      - About 95 ngspice runs and 260 us of whole-chain transient would take 38 to 77
@@ -137,8 +137,8 @@ Second reading of the plan
      - One tap's flop and drivers simulated with fixed-seed mismatch at every corner, and
        the model given the nominal skew plus three sigma of the 32-tap mean.
      - Built in the model bench, now with 32 samples (seeds 1 to 32) and Delta by the
-       prediction bound of J1, which counts the samples' mean: 2.21, 4.51 and 1.38 ps at
-       tt, ss_cold and ff_hot (CI run of commit 4e5f38e).
+       prediction bound of J1, which counts the samples' mean: 2.20, 4.53 and 1.36 ps at
+       tt, ss_cold and ff_hot (CI run of commit 35cbd5f).
    * - C3
      - medium
      - With the bias driven by a synchronised EN, stopping CLK before lowering EN leaves
@@ -181,13 +181,14 @@ Review of the second and third steps
        command bench, ``alter`` instead of ``reset``, whole-chain decks of about 24 clocks
        from a preset, and the one-tap edge run in place of the 1010 and 1100 decks.
      - Built. The README's CI time table gives the minutes of every bench from the CI
-       run of commit 4e5f38e: 23 minutes of wall time on 8 cores and 101 CPU-minutes.
+       run of commit 35cbd5f: 22 minutes of wall time on 8 cores and 88 CPU-minutes.
        Runs here spread by nearly two to one (commit 91bfc5a took 181 CPU-minutes where
        43ec5ff, with the same figures, took 94), and scaled by that spread the run would
-       come to about 195, so the budget is not shown to hold on the slower figure. Every bench of the core starts from nodesets of a solved guess, the
-       array's levels are one dc sweep of a level source, and the edge runs simulate one
-       tap's cut of the array (design notes). The same commit took 55 minutes and 94
-       CPU-minutes on 2 cores (taskset), inside CI's 120-minute stop.
+       come to 169, inside the budget. Every bench of the core starts from nodesets of a
+       solved guess, the array's levels are one dc sweep of a level source, and the edge
+       runs simulate one tap's cut of the array (design notes). Commit 4a25a53
+       (35cbd5f with the fix of run_times.py) took 52 minutes and 87 CPU-minutes on 2
+       cores (taskset), inside CI's 120-minute stop.
    * - F1
      - high
      - Two or three 48-clock decks per corner and a model fault that reruns the whole model
@@ -195,10 +196,10 @@ Review of the second and third steps
      - Two DC decks of about 24 clocks, a lean model bench, faults budgeted at 35
        CPU-minutes, 180 in all.
      - The transfer bench runs two 24-clock whole-chain runs per corner in one ngspice
-       process, the edge run, the core deck and the model, 24.7 minutes at three corners
-       in the CI run of commit 4e5f38e against a share of 30. The model bench, now with
-       32 edge samples, took 11.8 minutes at three corners and its fault 12.2. The whole
-       run took 101 CPU-minutes (README).
+       process, at reltol 1e-3, the edge run, the core deck and the model, 15.6 minutes at
+       three corners in the CI run of commit 35cbd5f against a share of 30. The model
+       bench, with 32 edge samples, took 13.4 minutes at three corners and its fault 12.1.
+       The whole run took 88 CPU-minutes (README).
    * - F2
      - high
      - With sendal_taps_ctrl in every whole-chain deck and no preset, its flops leave the
@@ -319,9 +320,12 @@ Review of the third step's landing
      - 32 edge samples add about 15 CPU-minutes to a run that already stood at 181.
      - The added minutes paid for in the largest shares, never by fewer samples or
        corners.
-     - Built in part. The 32 samples added about 11 CPU-minutes, and transfer, inl and
-       offset gave back about 9 (presets started closed, runs sharing one process, KLU and
-       4 ns steps, exact tap edge times). The CI run of commit 4e5f38e took 101
-       CPU-minutes; scaled by the spread between runs seen here it would be about 195, so
-       more must still come from the largest shares before the budget holds on the slower
-       figure.
+     - Built. The 32 samples added about 11 CPU-minutes, and transfer, inl and offset
+       gave back about 9 (presets started closed, runs sharing one process, KLU and 4 ns
+       steps, exact tap edge times), which left commit 4e5f38e at 101 CPU-minutes. Then
+       the grounded extraction's parallel capacitors were merged, the transfer chain moved
+       to reltol 1e-3, the startup tail to 100 ns steps and the standard cells into the
+       logic's decks alone (design notes, "CPU of the whole run on a slower machine"). The
+       CI run of commit 35cbd5f took 88 CPU-minutes, 169 when scaled by the spread between
+       runs seen here (181 / 94), so the budget holds on the slower figure. No sample or
+       corner was dropped.

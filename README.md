@@ -16,9 +16,9 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit 4e5f38e, which ended in `SIGNOFF PASS` for both configurations, and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
+Every figure below comes from the CI run of `.ci/run` in a fresh clone of commit 35cbd5f, which ended in `SIGNOFF PASS` for both configurations, and each cell is the worst value at that corner, over both ranges, the three loop levels or the ten mismatch samples where the row has them. The netlist column says what was simulated:
 
-- extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
+- extracted array: the drawn element array as extracted by Magic (capacitance only) with every coupling capacitor between two signal nets split into two capacitors to VSS and the capacitors then in parallel merged (see doc/design_notes.rst), and the OTA, feedback, bias and shift register as schematics with estimated wire loads;
 - array alone: Magic's extraction of the drawn array as it is, in `signoff/sendal_taps_array.toml`;
 - model: the real-number model (`model/sendal_taps_model.sv`, Verilator) with the parameters that the model bench, or for model_track the transfer bench, takes from its own transistor runs at that corner;
 - RTL and gates: sendal_taps_ctrl in Icarus, as RTL and as its netlist of sky130_fd_sc_hd cells; the stock flow: OpenROAD's flow on sky130hd.
@@ -37,11 +37,11 @@ Whole-chain decks hold the control logic as the kit's standard cells.
 | inl, both ranges | inl | extracted array | at most 0.02 % | 0.0022 % | 0.0027 % | 0.0016 % |
 | pm, three levels, both ranges | loop | extracted array | at least 60 deg | 77.3 deg | 82.0 deg | 72.2 deg |
 | pm_cm, three levels, both ranges | loop | extracted array | at least 60 deg | 75.5 deg | 78.0 deg | 72.2 deg |
-| startup | startup | extracted array | at most 50 us | 5.98 us | 6.66 us | 5.42 us |
+| startup | startup | extracted array | at most 50 us | 5.99 us | 6.74 us | 5.43 us |
 | noise, 85 C | noise | extracted array | at most 10 uV | 5.98 uV | 6.04 uV | 5.92 uV |
-| sndr, -3 dBFS, range A | model | model | at least 86 dB | 94.32 dB | 92.92 dB | 94.15 dB |
+| sndr, -3 dBFS, range A | model | model | at least 86 dB | 94.32 dB | 92.89 dB | 94.16 dB |
 | model_track | transfer | model against extracted array | at most 0.1 % | 0.0125 % | 0.0108 % | 0.0146 % |
-| sndr_stretch (stretch) | model | model | at least 92 dB | 94.32 dB | 92.92 dB | 94.15 dB |
+| sndr_stretch (stretch) | model | model | at least 92 dB | 94.32 dB | 92.89 dB | 94.16 dB |
 | oob, range A (stretch) | model | model | at least 25 dB | 33.15 dB | 34.64 dB | 31.45 dB |
 | logic_bench | logic | RTL and gates | 0 failures | 0 |  |  |
 | logic_reset | logic | RTL and gates | 0 unknown outputs | 0 |  |  |
@@ -53,11 +53,11 @@ The model bench runs the edge run (tap 16's flop fed by a flop, its drivers and 
 
 | Corner | nominal | mean (standard error) | sigma | kurtosis | Delta | SNDR |
 |---|---|---|---|---|---|---|
-| tt | -0.05 ps | +0.53 ps (0.40) | 2.24 ps | 3.75 | 2.21 ps | 94.32 dB |
-| ss_cold | -0.38 ps | +1.04 ps (0.82) | 4.62 ps | 3.60 | 4.51 ps | 92.92 dB |
-| ff_hot | +0.00 ps | +0.35 ps (0.24) | 1.38 ps | 3.65 | 1.38 ps | 94.15 dB |
+| tt | -0.06 ps | +0.53 ps (0.39) | 2.23 ps | 3.95 | 2.20 ps | 94.32 dB |
+| ss_cold | +0.09 ps | +1.07 ps (0.82) | 4.62 ps | 3.65 | 4.53 ps | 92.89 dB |
+| ff_hot | +0.04 ps | +0.34 ps (0.24) | 1.37 ps | 3.61 | 1.36 ps | 94.16 dB |
 
-The flop and drivers as landed before this sizing read sigma 10.5, 23.0 and 6.2 ps on the same 32 samples, Delta 24.5 ps at ss_cold and 81.2 dB (design notes, "Edge skew under mismatch", with the sensitivity run and every attempt). The model's HD3 at 0 dBFS near 6.7 kHz was within 1.3 dB of the transistors' at every corner. The transfer bench's nominal edge run printed -0.05, -0.38 and +0.00 ps (unjudged), with no bit error at stage 32, stage 1 or in the edge run at any corner, and stage 1 followed DIN from the first clock with the bias enable high. With the idle stream at tt the shift register takes 0.178 mW and VREF 0.083 mW of the 0.831 mW. All four planted faults were caught: one Rf unit left out fails the gain row, one array unit shorted fails LVS, the QB output NMOS of the flop at half width fails sndr, and a RANGE synchroniser stage left out fails logic_bench.
+At ss_cold Delta is 4.53 ps, 0.03 ps over the plan's budget of 4.5 ps, which assumes a small mean: sigma (4.62 ps) is inside the plan's 5.5 ps, the samples' mean is +1.07 ps with a standard error of 0.82 ps, and sndr_stretch holds with 0.89 dB to spare. The flop and drivers as landed before this sizing read sigma 10.5, 23.0 and 6.2 ps on the same 32 samples, Delta 24.5 ps at ss_cold and 81.2 dB (design notes, "Edge skew under mismatch", with the sensitivity run and every attempt). The model's HD3 at 0 dBFS near 6.7 kHz was within 1.3 dB of the transistors' at every corner. The transfer bench's nominal edge run printed -0.06, +0.09 and +0.04 ps (unjudged), with no bit error at stage 32, stage 1 or in the edge run at any corner, and stage 1 followed DIN from the first clock with the bias enable high. With the idle stream at tt the shift register takes 0.178 mW and VREF 0.083 mW of the 0.831 mW. All four planted faults were caught: one Rf unit left out fails the gain row, one array unit shorted fails LVS, the QB output NMOS of the flop at half width fails sndr (Delta 50.2, 66.4 and 39.7 ps, SNDR 75.0, 72.6 and 77.1 dB), and a RANGE synchroniser stage left out fails logic_bench.
 
 `signoff/pending` is empty.
 
@@ -120,27 +120,27 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 ## CI time
 
-`.ci/run` prints the wall, user and system time of `make test` and, from `benches/run_times.py`, the minutes of every bench, read from the file times of its run folders (each run is one single-threaded ngspice process, or a command bench that runs its decks one after another). The figures of the run named under Results, on this machine's 8 cores:
+`.ci/run` prints the wall, user and system time of `make test` and, from `benches/run_times.py`, the minutes of every bench, read from the file times of its run folders (each run is one single-threaded ngspice process, or a command bench that runs its decks one after another). A planted fault's own folder spans the runs of its patched copy, so only folders with no run below them are counted; the CI run of 35cbd5f still printed the earlier table, which also counted the three fault folders (8.5 minutes twice over), and the table below is the same script's present version read off that run's folders. The figures of the run named under Results, on this machine's 8 cores:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (2 whole-chain runs in one process, the edge run, the core deck and the model per corner) | 3 | 24.7 |
-| power | 2 | 7.0 |
-| steps | 30 | 6.8 |
-| offset | 30 | 11.3 |
-| inl | 6 | 12.1 |
-| loop | 6 | 2.5 |
-| levels, noise, startup | 12 | 4.5 |
-| model (edge runs with 32 samples, core, noise, sine transients, model runs) | 3 | 11.8 |
-| logic and flow | 2 | 1.2 |
-| elements | 30 | 4.3 |
-| faults: gain (levels), flop (model bench at every corner), logic, and their set-up | 17 | 21.9 |
-| netlists, extraction, DRC, LVS and the layout fault | | 0.6 |
-| all runs | 148 | 108.6 |
+| transfer (2 whole-chain runs in one process, the edge run, the core deck and the model per corner) | 3 | 15.6 |
+| power | 2 | 6.7 |
+| steps | 30 | 5.6 |
+| offset | 30 | 10.4 |
+| inl | 6 | 10.9 |
+| loop | 6 | 2.3 |
+| levels, noise, startup | 12 | 2.2 |
+| model (edge runs with 32 samples, core, noise, sine transients, model runs) | 3 | 13.4 |
+| logic and flow | 2 | 1.4 |
+| elements | 30 | 4.4 |
+| faults: gain (levels), flop (model bench at every corner), logic | 10 | 12.8 |
+| netlists, extraction, DRC, LVS and the layout fault | 7 | 0.3 |
+| all runs | 141 | 85.9 |
 
-`make test` took 1,373 s of wall time (23 minutes) and 6,080 s of CPU, user plus system (101 minutes), inside the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. Runs on this machine spread widely, though: the same commit 43ec5ff took 94 CPU-minutes in one fresh clone where commit 91bfc5a, with identical figures, had taken 181 in another. The 32 edge samples (132 more edge runs of about 5 s, in the model bench and its fault at three corners) added about 11 CPU-minutes here, and the changes to transfer, inl and offset saved about 9 CPU-minutes against the same benches measured side by side. Scaled by that spread (181 / 94), this run would come to about 195 CPU-minutes, so the budget is met on this run but not shown to hold on the slower figure. The model bench and its fault (24 minutes here) and transfer are the largest shares left.
+`make test` took 1,303 s of wall time (22 minutes) and 5,276 s of CPU, user plus system (88 minutes), against 1,373 s and 101 CPU-minutes for commit 4e5f38e, inside the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. Runs on this machine spread widely: the same commit 43ec5ff took 94 CPU-minutes in one fresh clone where commit 91bfc5a, with identical figures, had taken 181 in another. Scaled by that spread (181 / 94), this run would come to 169 CPU-minutes, so the budget holds on the slower figure too. The cuts since 4e5f38e (design notes, "CPU of the whole run on a slower machine"): the grounded extraction's parallel capacitors merged, the transfer bench's whole-chain transients at reltol 1e-3 (the edge run and the power deck keep 1e-4), steps of up to 100 ns on the startup transient's settled tail, and the kit's standard-cell library only in the decks that hold the control logic. No sample, corner or clock of a bench was dropped.
 
-The last full run on 2 cores was made on the same commit 4e5f38e: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, ended in `SIGNOFF PASS` for both configurations, and `make test` took 3,310 s of wall time (55 minutes) and 94 CPU-minutes, inside CI's 120-minute stop. The whole `.ci/run`, set-up included, took 56 minutes.
+The run on 2 cores was made on commit 4a25a53, which adds the fix of `benches/run_times.py` to 35cbd5f: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, ended in `SIGNOFF PASS` for both configurations, and `make test` took 3,097 s of wall time (52 minutes) and 5,210 s of CPU (87 minutes), inside CI's 120-minute stop; the whole `.ci/run`, set-up included, took 52 minutes. On 2 cores signoff runs more workers than cores at times, so the bench minutes from file times read high there (the flop fault's 20.5 minutes against 12.1 on 8 cores), and the CPU total is the figure to compare.
 
 What keeps the run short (doc/design_notes.rst): every bench of the analog core first solves a starting guess, the amplifier with the array's Thevenin equivalent, and starts its own decks from nodesets on the amplifier's nets, so an operating point takes about 12 Newton iterations instead of 1,100 to 1,350 through gmin stepping; the whole-chain decks start their preset switches closed, so their operating point converges in about 66 iterations instead of 1,336 through gmin stepping; the thermometer levels of steps, levels, elements and inl come from one swept source, so 33 levels are one dc analysis; the two whole-chain runs of transfer and the three pattern transients of inl each share one ngspice process, with `alter` on their sources; the pattern transients of inl and offset use KLU and step at most 4 ns between the taps' edges, and whole-chain transients at most 2 ns (the edge run keeps 0.5 ns on one tap's cut of the array); command benches run their decks one at a time. Whole-chain decks peak at 1.6 GB since the control logic's cells joined them, past the plan's 1.5 GB (design notes); every other ngspice process of the command benches stayed under 0.4 GB. The power decks run under signoff, which does not record their memory, and their operating point still goes through gmin stepping, because the deck has no nodesets.
 
