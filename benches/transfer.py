@@ -201,10 +201,15 @@ wrdata {output} isump isumn q2
 """
 
 
+def edge_clocks():
+    """The edge run's sequence, its measured stretches and the last clock it measures."""
+    sequence, stretches = streams.edge_run()
+    return sequence, stretches, max(stop for _, stop in stretches.values()) - 1
+
+
 def edge_stop():
     """The edge run's sequence and the end of its transient, just past the last window."""
-    sequence, stretches = streams.edge_run()
-    last = max(stop for _, stop in stretches.values()) - 1
+    sequence, _, last = edge_clocks()
     return sequence, (last + 1) * PERIOD - EDGE_LEAD + 0.02 * PERIOD
 
 
@@ -219,8 +224,7 @@ def edge_skew(folder, tap_file, name="edge", sample=None):
 
 def edge_figures(folder, name):
     """The figures of edge_skew from the currents that an edge run wrote to name.txt."""
-    sequence, stretches = streams.edge_run()
-    last = max(stop for _, stop in stretches.values()) - 1
+    sequence, stretches, last = edge_clocks()
     time, isump, _, isumn, _, q2 = spicedata.read_table(folder / f"{name}.txt", 6)
 
     # Sign convention: delta_ps > 0 when the data's falling transitions reach the

@@ -50,7 +50,7 @@ def merge_parallel(lines):
     """The netlist lines with the capacitors of each subcircuit between the same two nets
     merged into one at the place of the first, and the number of capacitor lines removed."""
     result, removed = [], 0
-    merged = {}           # (net, net) -> index of its capacitor in result, within one subcircuit
+    merged = {}           # (net, net) -> [index in result, name, net, net, farads], within one subcircuit
     for line in lines:
         if line.lower().startswith((".subckt", ".ends")):
             merged = {}
@@ -62,13 +62,14 @@ def merge_parallel(lines):
             raise ValueError(f"capacitor with both ends on one net: {line}")
         nets = tuple(sorted((first, second)))
         if nets in merged:
-            index = merged[nets]
-            kept, kept_first, kept_second, total = capacitor(result[index])
-            result[index] = f"{kept} {kept_first} {kept_second} {total + value!r}"
+            kept = merged[nets]
+            kept[4] += value
             removed += 1
         else:
-            merged[nets] = len(result)
-            result.append(f"{name} {first} {second} {value!r}")
+            kept = merged[nets] = [len(result), name, first, second, value]
+            result.append(None)
+        index, kept_name, kept_first, kept_second, total = kept
+        result[index] = f"{kept_name} {kept_first} {kept_second} {total!r}"
     return result, removed
 
 
