@@ -141,7 +141,7 @@ transistors at the same corner.
      - 0.113 %
      - 2.89 %
      - ss_cold, extracted array
-   * - power, idle, both ranges
+   * - power, zero-input stream, both ranges
      - power
      - at most 1.0 mW
      - 0.831 mW
@@ -255,6 +255,9 @@ transistors at the same corner.
      - 0
      - 
      - stock flow
+
+The idle pattern of the start and range states toggles every stage on every clock and
+draws more than the zero-input stream. The power bench does not measure it.
 
 The stretch SNDR of 92 dB is met at every corner, with 0.89 dB to spare at ss_cold. The
 out-of-band rejection in range B, printed by the model bench beside the row, is 24.2,
