@@ -59,7 +59,7 @@ The model bench runs the edge run (tap 16's flop fed by a flop, its drivers and 
 
 At ss_cold Delta is 4.53 ps, 0.03 ps over the plan's budget of 4.5 ps, which assumes a small mean: sigma (4.62 ps) is inside the plan's 5.5 ps, the samples' mean is +1.07 ps with a standard error of 0.82 ps, and sndr_stretch holds with 0.89 dB to spare. The flop and drivers as landed before this sizing read sigma 10.5, 23.0 and 6.2 ps on the same 32 samples, Delta 24.5 ps at ss_cold and 81.2 dB (design notes, "Edge skew under mismatch", with the sensitivity run and every attempt). The model's HD3 at 0 dBFS near 6.7 kHz was within 1.32 dB of the transistors' at every corner (1.32, 0.22 and 0.88 dB). The transfer bench's nominal edge run printed -0.06, +0.09 and +0.04 ps (unjudged), with no bit error at stage 32, stage 1 or in the edge run at any corner, and stage 1 followed DIN from the first clock with the bias enable high. With the zero-input stream at tt the shift register takes 0.178 mW and VREF 0.083 mW of the 0.831 mW. All four planted faults were caught: one Rf unit left out fails the gain row, one array unit shorted fails LVS, the QB output NMOS of the flop at half width fails sndr (Delta 50.2, 66.4 and 39.7 ps, SNDR 75.0, 72.6 and 77.1 dB), and a RANGE synchroniser stage left out fails logic_bench.
 
-`signoff/pending` is empty.
+`signoff/pending` holds the specification's row for the drawn shift register alone (shifting, kind analog) and the drawn register itself, neither built yet. No configuration in `signoff/` judges that row yet, so the runs of the two configurations are not affected by it.
 
 ## Layout
 
