@@ -102,7 +102,7 @@ EN low resets the control logic at once and turns the bias off with no clock; it
 
 ## Tools
 
-The project needs ngspice 45, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Verilator and OpenROAD's flow (`$FLOW_HOME`) with the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, matplotlib, pytest, docutils and klayout come from PyPI into `build/venv`), and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of the configurations in `signoff/` at the corners of the specification table and judges each figure: `signoff/sendal_taps.toml` (kind models) for the whole IP and `signoff/sendal_taps_array.toml` (kind analog) for the drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending`, a run ends with `SIGNOFF OPEN`.
+The project needs ngspice 45, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Verilator and OpenROAD's flow (`$FLOW_HOME`) with the SKY130 PDK under `$PDK_ROOT`, Python 3 with venv (numpy, scipy, matplotlib, pytest, docutils and klayout come from PyPI into `build/venv`), and `signoff`, the sign-off command of this workplace. `signoff` runs every testbench of the configurations in `signoff/` at the corners of the specification table and judges each figure: `signoff/sendal_taps.toml` (kind models) for the whole IP and `signoff/sendal_taps_array.toml` (kind analog) for the drawn array. Only a run whose last line is `SIGNOFF PASS` is signed off. A run whose only failures are rows listed in `signoff/pending` ends with `SIGNOFF OPEN`.
 
 ## Commands
 
