@@ -248,7 +248,9 @@ def driver_row(drawing, elements):
     # wells, taps and rails
     drawing.box("nwell", left - 0.4, PMOS[0] - 0.2, right + 0.4, NTAP[1] + 0.25)
     drawing.box("psdm", left - 0.3, PMOS[0] - 0.125, right + 0.3, PMOS[1] + 0.2)
-    drawing.box("nsdm", left - 0.3, PMOS[1] + 0.2, right + 0.3, NTAP[1] + 0.15)
+    # the n-tap runs 0.2 um past the end columns; its nsdm reaches at least 0.125 um past the
+    # tap on every side, the kit's least enclosure of tap by nsdm
+    drawing.box("nsdm", left - 0.325, PMOS[1] + 0.2, right + 0.325, NTAP[1] + 0.15)
     drawing.box("tap", left - 0.2, NTAP[0], right + 0.2, NTAP[1])
     drawing.box("li1", left - 0.2, NTAP[0], right + 0.2, NTAP[1])
     x = left

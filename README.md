@@ -65,7 +65,7 @@ At ss_cold Delta is 4.53 ps, 0.03 ps over the plan's budget of 4.5 ps, which ass
 
 ![element array](doc/sendal_taps_array.png)
 
-The element array and its 64 drivers are drawn by `layout/sendal_taps_array.py` (plain klayout.db rectangles on the kit's layers) into `build/layout/sendal_taps_array.gds`. The array is 149 um by 413 um. Each element is two columns of 30 units, at equal distances either side of the centre line, so all 64 elements share one centroid. A tap's n and p columns stand side by side, two dummy columns stand at each end and a dummy unit caps every column. The halves of each element are joined over the top on met2, SUMP and SUMN run along the bottom above the driver row, the drivers' PMOS share one n-well on VREF, and four MIM capacitors of 50 um by 50 um decouple VREF over the array. `signoff/sendal_taps_array.toml` holds it to zero DRC errors in KLayout's deck and in Magic's full rules, to an LVS match with `circuits/sendal_taps_array.spice`, and to the element_steps row on its extraction.
+The element array and its 64 drivers are drawn by `layout/sendal_taps_array.py` (plain klayout.db rectangles on the kit's layers) into `build/layout/sendal_taps_array.gds`. The array is 149 um by 413 um. Each element is two columns of 30 units, at equal distances either side of the centre line, so all 64 elements share one centroid. A tap's n and p columns stand side by side, two dummy columns stand at each end and a dummy unit caps every column. The halves of each element are joined over the top on met2, SUMP and SUMN run along the bottom above the driver row, the drivers' PMOS share one n-well on VREF, and four MIM capacitors of 50 um by 50 um decouple VREF over the array. `signoff/sendal_taps_array.toml` holds it to zero DRC errors in KLayout's deck and in Magic's full rules, to an LVS match with `circuits/sendal_taps_array.spice`, and to the element_steps row on its extraction. KLayout's deck has no rule for the kit's nsd.5a and psd.5a, the 0.125 um enclosure of diffusion and tap by nsdm and psdm; the script draws each implant at least that far past the diffusion and tap it covers.
 
 ## Ports
 
