@@ -250,9 +250,10 @@ def driver_row(drawing, elements):
     drawing.box("psdm", left - 0.3, PMOS[0] - 0.125, right + 0.3, PMOS[1] + 0.2)
     # the n-tap runs 0.2 um past the end columns; its nsdm reaches at least 0.125 um past the
     # tap on every side, the kit's least enclosure of tap by nsdm
-    drawing.box("nsdm", left - 0.325, PMOS[1] + 0.2, right + 0.325, NTAP[1] + 0.15)
-    drawing.box("tap", left - 0.2, NTAP[0], right + 0.2, NTAP[1])
-    drawing.box("li1", left - 0.2, NTAP[0], right + 0.2, NTAP[1])
+    tap_left, tap_right = left - 0.2, right + 0.2
+    drawing.box("nsdm", tap_left - 0.125, PMOS[1] + 0.2, tap_right + 0.125, NTAP[1] + 0.15)
+    drawing.box("tap", tap_left, NTAP[0], tap_right, NTAP[1])
+    drawing.box("li1", tap_left, NTAP[0], tap_right, NTAP[1])
     x = left
     while x < right:
         drawing.licon(x, sum(NTAP) / 2)
