@@ -145,7 +145,7 @@ The element array is drawn by layout/sendal_taps_array.py. Each element is two c
 30 units at equal distances either side of the centre line, so the 64 elements share one
 centroid. The columns stand at a 1.1 um pitch, 132 of them with the dummies, and the array
 is 149 um by 412 um. The failures below were met while drawing, and each was found by the
-sign-off configuration signoff/sendal_taps_array.toml.
+sign-off configuration signoff/sendal_taps_array.toml unless it says otherwise.
 
 PMOS n-well on a net of its own
    LVS found the drivers' n-well as a separate net, not VREF. The li1 that joins the PMOS
@@ -193,6 +193,14 @@ Coupling capacitance and the matrix
    same gain error (0.095104 %) and track_pct (0.01251 %). The edge run's nominal skew at
    tt moved from -0.048 to -0.057 ps, since its cut of the array now holds fewer
    capacitors and the time-step control took other points.
+
+N-tap implant short of the kit's enclosure
+   A check run outside the project found the nsdm of the drivers' n-tap 0.1 um past the
+   tap's two ends, against the kit's 0.125 um (nsd.5a). The tap ran 0.2 um past the end
+   columns and its nsdm only 0.3 um. The sign-off passed it: KLayout's deck has no nsd.5a or
+   psd.5a rule, and Magic's rules did not flag it. The nsdm is now drawn 0.125 um past the
+   tap's ends. An enclosure check of every diffusion and tap shape under nsdm or psdm in
+   the drawn GDS, with klayout.db and not kept in the project, then found none under 0.125 um.
 
 Edge skew under mismatch
 ------------------------
