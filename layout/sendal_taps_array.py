@@ -174,6 +174,14 @@ CONTACTS = (-0.48, 0.0, 0.48)
 NMOS = (1.0, 2.5)
 PMOS = (3.05, 9.05)
 NTAP = (9.4, 9.9)
+
+# RAILS, with the kit's sheet resistances of 125 mohm/sq (met1, met2) and 47 mohm/sq (met3)
+# from Magic's technology file; the extraction is capacitance only, so benches see 0 ohm.
+# VSS: met2, 0.55 um wide and 149 um long, 34 ohm end to end. Its pin is at the left end, and
+# each end is tied through the 1 um met1 strap (about 1.6 ohm) to the met3 sheet on VSS, so
+# the middle of the rail is about 8.5 ohm from the ends, its two halves in parallel.
+# VREF: met2 and met3 stacked, 0.6 um wide and 141 um long (34 mohm/sq together), 8.0 ohm end
+# to end, fed only at its pin on the left end; the MIM plates join it at x = +-27 um.
 VSS_RAIL = (1.1, 1.65)
 VREF_RAIL = (9.35, 9.95)
 
