@@ -120,25 +120,25 @@ Every command sets up the Python environment in `build/venv` on a fresh machine.
 
 ## CI time
 
-`.ci/run` prints the wall, user and system time of `make test` and, from `benches/run_times.py`, the minutes of every bench, read from the file times of its run folders (each run is one single-threaded ngspice process, or a command bench that runs its decks one after another). A planted fault's own folder spans the runs of its patched copy, so only folders with no run below them are counted (the CI run of 35cbd5f still counted the three fault folders, 8.5 minutes twice over). The figures below are from the last CI run, of commit b31dd65, in a fresh clone on this machine's 8 cores, with CI=true and an empty HOME. Its benches, circuits and configurations are those of f958e4f, with the locked table of the drawn shift register added, which no configuration runs yet; the worst figure of every row in its reports equals the one under Results:
+`.ci/run` prints the wall, user and system time of `make test` and, from `benches/run_times.py`, the minutes of every bench, read from the file times of its run folders (each run is one single-threaded ngspice process, or a command bench that runs its decks one after another). A planted fault's own folder spans the runs of its patched copy, so only folders with no run below them are counted (the CI run of 35cbd5f still counted the three fault folders, 8.5 minutes twice over). The figures below are from the last CI run, of commit 813e2c3, in a fresh clone on this machine's 8 cores, with CI=true and an empty HOME. Its benches, circuits and configurations are those of f958e4f, with the locked table of the drawn shift register added, which no configuration runs yet, and the array's n-tap implant drawn 0.025 um further past each end of the tap; the worst figure of every row in its reports equals the one under Results:
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| transfer (2 whole-chain runs in one process, the edge run, the core deck and the model per corner) | 3 | 18.3 |
-| power | 2 | 7.7 |
-| steps | 30 | 6.7 |
-| offset | 30 | 12.3 |
-| inl | 6 | 14.4 |
-| loop | 6 | 2.9 |
-| levels, noise, startup | 12 | 2.8 |
-| model (edge runs with 32 samples, core, noise, sine transients, model runs) | 3 | 13.2 |
-| logic and flow | 2 | 1.6 |
-| elements | 30 | 4.5 |
-| faults: gain (levels), flop (model bench at every corner), logic | 10 | 13.0 |
+| transfer (2 whole-chain runs in one process, the edge run, the core deck and the model per corner) | 3 | 14.7 |
+| power | 2 | 6.2 |
+| steps | 30 | 5.5 |
+| offset | 30 | 9.5 |
+| inl | 6 | 10.4 |
+| loop | 6 | 2.2 |
+| levels, noise, startup | 12 | 2.0 |
+| model (edge runs with 32 samples, core, noise, sine transients, model runs) | 3 | 10.5 |
+| logic and flow | 2 | 1.1 |
+| elements | 30 | 3.8 |
+| faults: gain (levels), flop (model bench at every corner), logic | 10 | 11.2 |
 | netlists, extraction, DRC, LVS and the layout fault | 7 | 0.4 |
-| all runs | 141 | 97.5 |
+| all runs | 141 | 77.4 |
 
-`make test` took 1,429 s of wall time (24 minutes) and 5,992 s of CPU, user plus system (100 minutes), inside the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. The same benches took 84 CPU-minutes and 1,260 s in the CI run of f958e4f, and 88 CPU-minutes in that of 35cbd5f; runs on this machine spread widely: the same commit 43ec5ff took 94 CPU-minutes in one fresh clone where commit 91bfc5a, with identical figures, had taken 181 in another. Scaled by that spread (181 / 94), this run would come to 192 CPU-minutes, over the budget of 180, where the run of f958e4f came to 162 and that of 35cbd5f to 169: on the slower figure the budget is not shown to hold. The cuts since 4e5f38e (design notes, "CPU of the whole run on a slower machine"): the grounded extraction's parallel capacitors merged, the transfer bench's whole-chain transients at reltol 1e-3 (the edge run and the power deck keep 1e-4), steps of up to 100 ns on the startup transient's settled tail, and the kit's standard-cell library only in the decks that hold the control logic. No sample, corner or clock of a bench was dropped.
+`make test` took 1,144 s of wall time (19 minutes) and 4,759 s of CPU, user plus system (79 minutes), inside the plan's budget of 30 minutes on 8 cores and 180 CPU-minutes. The same benches took 100 CPU-minutes and 1,429 s in the CI run of b31dd65, 84 CPU-minutes and 1,260 s in that of f958e4f, and 88 CPU-minutes in that of 35cbd5f; runs on this machine spread widely: the same commit 43ec5ff took 94 CPU-minutes in one fresh clone where commit 91bfc5a, with identical figures, had taken 181 in another. Scaled by that spread (181 / 94), this run would come to 153 CPU-minutes, inside the budget of 180, but the run of b31dd65, with the same benches, came to 192, that of f958e4f to 162 and that of 35cbd5f to 169: on the slower figure the budget is not shown to hold for every run. The cuts since 4e5f38e (design notes, "CPU of the whole run on a slower machine"): the grounded extraction's parallel capacitors merged, the transfer bench's whole-chain transients at reltol 1e-3 (the edge run and the power deck keep 1e-4), steps of up to 100 ns on the startup transient's settled tail, and the kit's standard-cell library only in the decks that hold the control logic. No sample, corner or clock of a bench was dropped.
 
 The run on 2 cores was made on commit 4a25a53, which adds the fix of `benches/run_times.py` to 35cbd5f: `taskset -c 0,1 bash .ci/run` in a fresh clone, with CI=true and an empty HOME, ended in `SIGNOFF PASS` for both configurations, and `make test` took 3,097 s of wall time (52 minutes) and 5,210 s of CPU (87 minutes), inside CI's 120-minute stop; the whole `.ci/run`, set-up included, took 52 minutes. On 2 cores signoff runs more workers than cores at times, so the bench minutes from file times read high there (the flop fault's 20.5 minutes against 12.1 on 8 cores), and the CPU total is the figure to compare.
 
